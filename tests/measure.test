@@ -1,0 +1,80 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set vdd 1.2
+source $root/benches/conversion.tcl
+set cases $root/tests/cases
+
+proc read_case {name} {
+    set file [open $::cases/$name]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+test resistor-current {10 mV through 333 kohm and the 1 kohm source} -body {
+    lassign [cell_current cell_resistor] real imaginary
+    list [format %.3f [expr {$real * 1e9}]] [format %.3f [expr {$imaginary * 1e9}]]
+} -result {29.940 -0.000}
+
+test capacitor-leads {47.7 pF carries 30 nA in phase with the cosine} -body {
+    lassign [cell_current cell_capacitor] real imaginary
+    list [format %.2f [expr {$imaginary * 1e9}]] [expr {$real < 0.1e-9 * 1}]
+} -result {29.97 1}
+
+test lumped-cell {randles cell against its own admittance} -body {
+    lassign [cell_current cell_lumped] real imaginary
+    list [format %.2f [expr {$real * 1e9}]] [format %.2f [expr {$imaginary * 1e9}]]
+} -result {25.10 18.64}
+
+test expected-real-count {256 cycles at 30 nA peak and 40 nA full scale} -body {
+    format %.2f [expected_count cell_resistor 0]
+} -result 121.99
+
+test expected-imaginary-count {imaginary count of the resistor is zero} -body {
+    expr {abs([expected_count cell_resistor 1]) < 1e-9}
+} -result 1
+
+test error-sign {a low count gives a negative error} -body {
+    list [format %.3f [error_pct 120 cell_resistor 0]] [format %.3f [error_pct 124 cell_resistor 0]]
+} -result {-0.776 0.786}
+
+test worst-either-order {the worst magnitude whatever the order} -body {
+    list [worst_pct -2.5 1.0] [worst_pct 1.0 -2.5] [worst_pct 0.3 0.2]
+} -result {2.5 2.5 0.3}
+
+test sync-phase {a sync 2 ns after the zero crossing is 0.0072 degrees} -body {
+    format %.4f [sync_phase_deg [dict create sync 100.002e-6 zero 100.0e-6]]
+} -result 0.0072
+
+test step-source {logic source steps with 2 ns edges} -body {
+    step_pwl 0 {1e-6 1 2e-6 0}
+} -match regexp -result {^pwl\(0 0.0 1e-6 0.0 1.00(2|19+)e-0?6 1.2 2e-6 1.2 2.002e-0?6 0.0\)$}
+
+test read-good-log {counts and times from a log} -body {
+    set found [read_results resistor [read_case conv_good.log] 2]
+    list [dict get $found counts] [dict get $found edge]
+} -result {{122 -1} 3.769e-05}
+
+test read-garbled-count {a garbled count stops the bench} -body {
+    read_results resistor [read_case conv_garbled.log] 2
+} -returnCodes error -match glob -result {*printed no count 2}
+
+test read-missing-count {a missing count stops the bench} -body {
+    read_results resistor [read_case conv_missing.log] 2
+} -returnCodes error -match glob -result {*printed no count 2}
+
+test read-fractional-count {a count between integers stops the bench} -body {
+    read_results resistor [read_case conv_fraction.log] 2
+} -returnCodes error -match glob -result {*not a whole number}
+
+test read-failed-measure {a failed measure stops the bench} -body {
+    read_results resistor [read_case conv_failed_measure.log] 2
+} -returnCodes error -match glob -result {*out of interval}
+
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+puts "measure: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
