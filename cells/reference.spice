@@ -1,0 +1,63 @@
+.subckt reference vdd vss en vcm iota idac
+
+* beta multiplier core, 200 nA a branch
+* long l keeps the weak-inversion mirrors matched; the nmos pair is cascoded because lv nmos output resistance is poor even at l=4u
+xm1 bias_n bias_n vss vss sg13_lv_nmos w=10u l=4u ng=5 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmc1 casc_n casc_n bias_n vss sg13_lv_nmos w=5u l=1u ng=5 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* ratio 2, degenerated
+xm2 drain2 bias_n degen vss sg13_lv_nmos w=20u l=4u ng=10 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmc2 bias_p casc_n drain2 vss sg13_lv_nmos w=5u l=1u ng=5 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* about 105 kohm; at this inversion level the rsil tc nulls the output current drift
+xr degen vss vss rsil w=0.5u l=50u b=150
+xm3 bias_p bias_p vdd vdd sg13_lv_pmos w=8u l=4u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm4 casc_n bias_p vdd vdd sg13_lv_pmos w=8u l=4u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* outputs
+* 250 nA into the ota bias diode
+xmo iota bias_p vdd vdd sg13_lv_pmos w=10u l=4u ng=5 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* 40 nA from the dac diode, one finger of the core diode
+xmd drain_d bias_n vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcd idac casc_n drain_d vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* vcm shunt regulator
+* vcm is the gate-source voltage of the sense device near its zero-tc point, so it stays flat over temperature
+xmf vcm bias_p vdd vdd sg13_lv_pmos w=16u l=4u ng=8 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xms sense bias_p vdd vdd sg13_lv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* narrow and long to sit at 0.55 V with 100 nA
+xmsn sense vcm vss vss sg13_lv_nmos w=0.2u l=40u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+* own well on vcm avoids the body effect and keeps the sense device out of triode
+xmsh vss sense vcm vcm sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* about 9 pF; less leaves the regulator loop underdamped near 1 MHz
+xcd vcm vss cap_cmim w=80u l=80u
+
+* start-up
+* the pull-up stays weak while vcm is up, and the core mirror then holds kick low
+xmsu1 pull_a enable_n vdd vdd sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmsu2 pull_b pull_b pull_a vdd sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmsu3 kick vcm pull_b vdd sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmsd kick bias_n vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* long l, so its leakage at hot fast does not bias the core
+xmst bias_p kick vss vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* power-down
+* minimum length nmos and longer pmos leak least when off
+xmen1 enable_n en vdd vdd sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmen2 enable_n en vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmoff1 bias_p en vdd vdd sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmoff2 casc_n enable_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmoff3 bias_n enable_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmoff4 kick enable_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmoff5 iota enable_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmoff6 idac en vdd vdd sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* wiring
+xcw1 bias_n vss cparasitic c=10f
+xcw2 bias_p vss cparasitic c=15f
+xcw3 casc_n vss cparasitic c=8f
+xcw4 degen vss cparasitic c=20f
+xcw5 sense vss cparasitic c=5f
+xcw6 kick vss cparasitic c=3f
+xcw7 iota vss cparasitic c=20f
+xcw8 idac vss cparasitic c=20f
+xcw9 vcm vss cparasitic c=20f
+.ends
