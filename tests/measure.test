@@ -48,14 +48,22 @@ test sync-phase {a sync 2 ns after the zero crossing is 0.0072 degrees} -body {
     format %.4f [sync_phase_deg [dict create sync 100.002e-6 zero 100.0e-6]]
 } -result 0.0072
 
+test sync-phase-wrapped {a sync one period after the zero crossing is phase 0} -body {
+    format %.4f [sync_phase_deg [dict create sync 137.692e-6 zero 37.690e-6]]
+} -result {0.0072}
+
+test sync-phase-late {a sync one cycle late is 2.8 degrees} -body {
+    format %.2f [sync_phase_deg [dict create sync [expr {37.690e-6 + 781.25e-9}] zero 37.690e-6]]
+} -result {2.81}
+
 test step-source {logic source steps with 2 ns edges} -body {
     step_pwl 0 {1e-6 1 2e-6 0}
 } -match regexp -result {^pwl\(0 0.0 1e-6 0.0 1.00(2|19+)e-0?6 1.2 2e-6 1.2 2.002e-0?6 0.0\)$}
 
 test read-good-log {counts and times from a log} -body {
     set found [read_results resistor [read_case conv_good.log] 2]
-    list [dict get $found counts] [dict get $found edge]
-} -result {{122 -1} 3.769e-05}
+    list [dict get $found counts] [dict get $found sync]
+} -result {{122 -1} 1.37692e-04}
 
 test read-garbled-count {a garbled count stops the bench} -body {
     read_results resistor [read_case conv_garbled.log] 2
@@ -72,6 +80,39 @@ test read-fractional-count {a count between integers stops the bench} -body {
 test read-failed-measure {a failed measure stops the bench} -body {
     read_results resistor [read_case conv_failed_measure.log] 2
 } -returnCodes error -match glob -result {*out of interval}
+
+test fullscale-mean {sink and source currents average to the full-scale current} -body {
+    format %.3f [fullscale_na [read_fullscale [read_case fullscale_good.log]]]
+} -result {40.000}
+
+test fullscale-unequal {a 41 nA sink against a 39 nA source is not read as either} -body {
+    set found [read_fullscale [read_case fullscale_good.log]]
+    list [expr {[dict get $found i_sink] > -[dict get $found i_source]}] [format %.1f [fullscale_na $found]]
+} -result {1 40.0}
+
+test fullscale-sign {swapped sink and source currents fail} -body {
+    read_fullscale [read_case fullscale_swapped.log]
+} -returnCodes error -match glob -result {*wrong sign}
+
+test fullscale-parking {a comparator left at the other level fails} -body {
+    read_fullscale [read_case fullscale_unparked.log]
+} -returnCodes error -match glob -result {*did not park*}
+
+test fullscale-missing {a missing current fails} -body {
+    read_fullscale [read_case fullscale_missing.log]
+} -returnCodes error -match glob -result {*no i_source}
+
+test fullscale-garbled {a garbled current fails} -body {
+    read_fullscale [read_case fullscale_garbled.log]
+} -returnCodes error -match glob -result {*no i_source}
+
+test trim-output {the code and the draw are read from the trim} -body {
+    read_trim [read_case trim_output_good.log]
+} -result {code 12 draw_uv 3.25}
+
+test trim-no-code {a trim that printed no code fails} -body {
+    read_trim [read_case trim_output_nocode.log]
+} -returnCodes error -match glob -result {*no code}
 
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)

@@ -28,6 +28,8 @@ RESIDUE_COUNTS = 1.75
 CYCLES_PER_PERIOD = 128
 TESTER_TEMP = 27
 TESTER_VDD = 1.2
+WAKE_S = 1e-6
+PERIOD_S = 781.25e-9
 
 
 class TrimError(Exception):
@@ -118,36 +120,59 @@ class Ngspice:
         link.unlink(missing_ok=True)
         link.symlink_to(logic)
         self.runs = 0
+        self.draws = []
+        self.edge = self.probe()
 
     def __call__(self, code, periods):
         self.runs += 1
         name = f"trim_{self.runs}_code{code}_n{periods}"
-        wake = 1e-6
-        period = 781.25e-9
-        stop = wake + period / 2 + CYCLES_PER_PERIOD * (periods + 1) * period + 2 * period
-        start = wake + period / 2 + 10.5 * period
+        stop = WAKE_S + PERIOD_S / 2 + CYCLES_PER_PERIOD * (periods + 1) * PERIOD_S + 2 * PERIOD_S
+        start = WAKE_S + PERIOD_S / 2 + 10.5 * PERIOD_S
         periods_bits = [(int(math.log2(periods)) >> bit) & 1 for bit in range(3)]
-        lines = [
+        output = self.run(name, f"t_stimulus={self.edge} amplitude={DRIVE_V} trim_code={code} t_stop={stop} conversions=1", [
+            "xsensor drive in cell_trim",
+            f"vstart start_src 0 pwl(0 0 {start} 0 {start + 2e-9} {{vdd}} {start + PERIOD_S} {{vdd}} "
+            f"{start + PERIOD_S + 2e-9} 0)",
+            "vmode0 mode0_src 0 0",
+            "vmode1 mode1_src 0 0",
+            *(f"vperiods{bit} periods{bit}_src 0 {{vdd*{value}}}" for bit, value in enumerate(periods_bits)),
+        ], "conversion.ctl")
+        count = read_count(output, 0, self.folder / f"{name}.log")
+        self.draws.append(read_draw(output, self.folder / f"{name}.log"))
+        return count
+
+    def probe(self):
+        """The clock edge that raises sync first after wake, where the stimulus starts its period."""
+        sources = [f"v{name} {name}_src 0 0" for name in ("start", "mode0", "mode1", "periods0", "periods1", "periods2")]
+        output = self.run("trim_probe", "t_stimulus=1 amplitude=0 trim_code=16 t_stop=0 conversions=0", sources, "probe.ctl")
+        match = re.search(r"(?m)^edge = (\S+)\s*$", output)
+        try:
+            return float(match.group(1))
+        except (AttributeError, ValueError):
+            raise TrimError("the probe found no clock edge raising sync") from None
+
+    def run(self, name, parameters, lines, control):
+        text = [
             f"* {name}",
             f'.include "{self.header}"',
             f'.include "{self.netlist}"',
             f'.include "{self.root / "cells/riclock.spice"}"',
             f'.include "{os.environ["PDK_ROOT"]}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"',
-            f".param t_wake={wake} t_stop={stop} amplitude={DRIVE_V} trim_code={code} conversions=1",
+            f".param t_wake={WAKE_S} {parameters}",
             f'.include "{self.root / "benches/conversion.sp"}"',
-            "xsensor drive in cell_trim",
-            f"vstart start_src 0 pwl(0 0 {start} 0 {start + 2e-9} {{vdd}} {start + period} {{vdd}} {start + period + 2e-9} 0)",
-            "vmode0 mode0_src 0 0",
-            "vmode1 mode1_src 0 0",
-            *(f"vperiods{bit} periods{bit}_src 0 {{vdd*{value}}}" for bit, value in enumerate(periods_bits)),
+            *lines,
+            f'.include "{self.root / "benches" / control}"',
             ".end",
         ]
         deck = self.folder / f"{name}.sp"
-        deck.write_text("\n".join(lines) + "\n")
-        log = self.folder / f"{name}.log"
+        deck.write_text("\n".join(text) + "\n")
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
-        log.write_text(done.stdout + done.stderr)
-        return read_count(done.stdout, done.returncode, log)
+        (self.folder / f"{name}.log").write_text(done.stdout + done.stderr)
+        found = ERROR.search(done.stdout)
+        if done.returncode != 0 or found:
+            reason = found.group(0).strip() if found else f"exit {done.returncode}"
+            raise TrimError(f"{self.folder / name}.log: ngspice failed ({reason})")
+        return done.stdout
 
 
 ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!")
@@ -167,6 +192,14 @@ def read_count(text, returncode, log="ngspice"):
     if abs(value - round(value)) > 0.01:
         raise TrimError(f"{log}: the count {value} is not a whole number")
     return int(round(value))
+
+
+def read_draw(text, log="ngspice"):
+    match = re.search(r"(?m)^draw_uv = (\S+)\s*$", text)
+    try:
+        return float(match.group(1))
+    except (AttributeError, ValueError):
+        raise TrimError(f"{log}: no mismatch fingerprint was printed") from None
 
 
 def main(argv=None):
@@ -189,6 +222,11 @@ def main(argv=None):
             folder.mkdir(parents=True, exist_ok=True)
             convert = Ngspice(Path.cwd(), folder, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"])
         trim(convert)
+        draws = getattr(convert, "draws", [])
+        if draws:
+            if max(draws) - min(draws) > 1e-3:
+                raise TrimError(f"the trim runs saw different mismatch draws: {draws}")
+            print(f"draw_uv = {draws[0]:.4f}")
     except (TrimError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

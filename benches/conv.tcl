@@ -1,0 +1,51 @@
+# conversions on the transistor netlist after the production trim, for signoff
+
+set root [pwd]
+set folder $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+source $root/benches/conversion.tcl
+
+set trim_output [run_trim]
+set code [dict get $trim_output code]
+puts "trim_code = $code"
+set edge [probe_edge]
+
+# resistor real first, capacitor imaginary first, capacitor charged to 0.3 V in sleep
+set runs {
+    resistor  cell_resistor  {0 1 0} {}
+    capacitor cell_capacitor {1 0 1} 0.3
+    lumped    cell_lumped    {0 1}   {}
+}
+set names {}
+foreach {name cell modes initial} $runs {
+    write_conversions $name $cell $modes $code $initial $edge
+    lappend names $name
+}
+set outputs [run_decks {*}$names]
+
+foreach {name cell modes initial} $runs output $outputs {
+    set found($name) [read_results $name $output [llength $modes]]
+    if {abs([dict get $found($name) draw_uv] - [dict get $trim_output draw_uv]) > 1e-3} {
+        fail "$name saw another mismatch draw than the trim"
+    }
+    set index 0
+    foreach count [dict get $found($name) counts] mode $modes {
+        incr index
+        puts [format "%s_count_%d = %d" $name $index $count]
+        puts [format "%s_expected_%d = %.2f" $name $index [expected_count $cell $mode]]
+    }
+    puts [format "%s_sync_phase_deg = %.4f" $name [sync_phase_deg $found($name)]]
+    puts [format "%s_cell_start_v = %.3f" $name [dict get $found($name) cell_start]]
+}
+
+lassign [dict get $found(resistor) counts] wake_real imag_zero real_zero
+lassign [dict get $found(capacitor) counts] wake_imag real_ninety imag_ninety
+lassign [dict get $found(lumped) counts] cell_real cell_imag
+
+puts [format "real0_err_pct = %.3f" [worst_pct [error_pct $real_zero cell_resistor 0]]]
+puts [format "imag90_err_pct = %.3f" [worst_pct [error_pct $imag_ninety cell_capacitor 1]]]
+puts [format "imag0_pct = %.3f" [worst_pct [error_pct $imag_zero cell_resistor 1]]]
+puts [format "wake_err_pct = %.3f" [worst_pct [error_pct $wake_real cell_resistor 0] [error_pct $wake_imag cell_capacitor 1]]]
+puts [format "cell_err_pct = %.3f" [worst_pct [error_pct $cell_real cell_lumped 0] [error_pct $cell_imag cell_lumped 1]]]
+set current [expr {-([dict get $found(lumped) analog_current] + [dict get $found(lumped) digital_current])}]
+puts [format "power_uw = %.3f" [expr {$current * $vdd * 1e6}]]

@@ -1,0 +1,43 @@
+.csparam t_stop={t_stop}
+.csparam conversions={conversions}
+.csparam half={vdd/2}
+.csparam t_first={t_wake + period/2 + 128*period}
+.csparam t_after={t_stimulus + 50u}
+
+.control
+* reltol is relaxed from the project's 1e-4 because every clock edge then takes half the time points,
+* and the counts do not move
+option noinit reltol=1e-3
+save v(sync) v(done) v(count) v(drive_src) v(vcm) v(in) v(drive) i(vanalog) i(vdigital)
+
+* mismatch fingerprint, equal in every deck of one sample
+let draw_uv = 1e6*(@n.xdut.xcomparator.xm1.nsg13_lv_nmos[delvto] - @n.xdut.xcomparator.xm2.nsg13_lv_nmos[delvto])
+echo "draw_uv = $&draw_uv"
+
+tran 5n $&t_stop 0 50n
+rusage trantime tranpoints
+meas tran t_sync when v(sync)=$&half rise=1
+meas tran t_zero when v(drive_src)=v(vcm) rise=1 td=$&t_after
+meas tran in_start find v(in) at=10n
+meas tran drive_start find v(drive) at=10n
+let cell_start = in_start - drive_start
+let k = 1
+let t_done = 0
+while k <= conversions
+  meas tran t_done when v(done)=$&half rise=$&k
+  let t_read = t_done + 100n
+  meas tran count find v(count) at=$&t_read
+  echo "count_$&k = $&count"
+  echo "done_$&k = $&t_done"
+  let k = k + 1
+end
+if conversions > 0
+  meas tran i_analog avg i(vanalog) from=$&t_first to=$&t_done
+  meas tran i_digital avg i(vdigital) from=$&t_first to=$&t_done
+  echo "analog_current = $&i_analog"
+  echo "digital_current = $&i_digital"
+end
+echo "cell_start = $&cell_start"
+echo "sync = $&t_sync"
+echo "zero = $&t_zero"
+.endc
