@@ -18,7 +18,9 @@ so no row of the specification has a result here. signoff/pending lists every op
 
 ## Use
 
-    make demo     # a conversion of the lumped cell at typical on transistors
     make check    # logic test, trim and measurement tests
+
+`make demo` is meant to convert the lumped cell at typical on transistors, but its bench is not written
+yet, so the target fails.
 
 The sign-off tool `signoff` is required. Only a run that ends in SIGNOFF PASS is signed off.
