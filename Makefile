@@ -4,7 +4,7 @@ LOGIC := $(BUILD)/rtl/riclock_cosim.vvp
 LOGIC_TEST := $(BUILD)/rtl/logic_test.vvp
 CONFIG := signoff/riclock.toml
 
-.PHONY: all rtl check demo signoff clean
+.PHONY: all rtl check demo study signoff clean
 
 all: rtl
 
@@ -25,6 +25,9 @@ check: rtl $(LOGIC_TEST)
 
 demo: rtl
 	signoff sim $(CONFIG) demo --corner tt
+
+study: rtl
+	signoff sim $(CONFIG) study --corner slow
 
 signoff: rtl
 	signoff run $(CONFIG)

@@ -1,14 +1,10 @@
 # conversions on the transistor netlist after the production trim, for signoff
 
-set root [pwd]
-set folder $env(SIGNOFF_DIR)
-set vdd $env(SIGNOFF_VDD)
-source $root/benches/conversion.tcl
+source benches/conversion.tcl
 
-set trim_output [run_trim]
+set trim_output [trim_then_probe]
 set code [dict get $trim_output code]
-puts "trim_code = $code"
-set edge [probe_edge]
+set edge [dict get $trim_output edge]
 
 # resistor real first, capacitor imaginary first, capacitor charged to 0.3 V in sleep
 set runs {

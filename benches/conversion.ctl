@@ -9,7 +9,7 @@
 * and xtrtol puts back the truncation tolerance that xspice devices cut to 1, which halves the points
 * again; a 30 nA reading at code 16 and typical counts 62 with and without xtrtol at reltol 1e-3
 option noinit reltol=1e-3 xtrtol=7
-save v(sync) v(done) v(count) v(drive_src) v(vcm) v(in) v(drive) i(vanalog) i(vdigital)
+save v(sync) v(done) v(count) v(drive_src) v(vcm) v(in) v(drive) v(xdut.vout) i(vanalog) i(vdigital)
 save @n.xdut.xdac.xsource_mirror.nsg13_lv_pmos[ids] @n.xdut.xdac.xsink_mirror.nsg13_lv_nmos[ids]
 
 * mismatch fingerprint, equal in every deck of one sample
@@ -28,8 +28,8 @@ let t_done = 0
 while k <= conversions
   meas tran t_done when v(done)=$&half rise=$&k
   let t_read = t_done + 100n
-  meas tran count find v(count) at=$&t_read
-  echo "count_$&k = $&count"
+  meas tran count_read find v(count) at=$&t_read
+  echo "count_$&k = $&count_read"
   echo "done_$&k = $&t_done"
   let k = k + 1
 end
@@ -38,14 +38,19 @@ if conversions > 0
   meas tran i_digital avg i(vdigital) from=$&t_first to=$&t_done
   echo "analog_current = $&i_analog"
   echo "digital_current = $&i_digital"
+  let vout_dev = abs(v(xdut.vout) - v(vcm))
+  meas tran vout_peak max vout_dev from=$&t_first to=$&t_done
+  let vout_excursion_mv = 1e3*vout_peak
+  echo "vout_excursion_mv = $&vout_excursion_mv"
 end
 echo "cell_start = $&cell_start"
 
 * dac current where the first window opens, against its value at the end
 meas tran source_open find @n.xdut.xdac.xsource_mirror.nsg13_lv_pmos[ids] at=$&t_first
 meas tran sink_open find @n.xdut.xdac.xsink_mirror.nsg13_lv_nmos[ids] at=$&t_first
-meas tran source_end find @n.xdut.xdac.xsource_mirror.nsg13_lv_pmos[ids] at=$&t_stop
-meas tran sink_end find @n.xdut.xdac.xsink_mirror.nsg13_lv_nmos[ids] at=$&t_stop
+let t_end = t_stop - 100n
+meas tran source_end find @n.xdut.xdac.xsource_mirror.nsg13_lv_pmos[ids] at=$&t_end
+meas tran sink_end find @n.xdut.xdac.xsink_mirror.nsg13_lv_nmos[ids] at=$&t_end
 let dac_open_na = 1e9*(abs(source_open) + abs(sink_open))/2
 let dac_open_err_pct = 100*max(abs(source_open/source_end - 1), abs(sink_open/sink_end - 1))
 echo "dac_open_na = $&dac_open_na"

@@ -14,12 +14,19 @@ vanalog vdd_analog 0 {vdd}
 vdigital vdd_digital 0 {vdd}
 
 * clock held low in sleep, first rising edge half a period after wake
-vclock clock_src 0 pulse(0 {vdd} {t_wake + period/2} {edge} {edge} {period/2 - edge} {period})
+* each period of the pwl runs from the middle of a low phase, because ngspice can miss the first corner
+* after a period starts; the corners from half swing up restart the time step small where the clock
+* buffer switches and the comparator decides, because newton on a latch that flips within one long step
+* can run away to nan, and ngspice then retries every shorter step from that nan
+vclock clock_src 0 pwl(0 0 {period/4} 0
++ {period/4 + 0.5*edge} {0.5*vdd} {period/4 + 0.6*edge} {0.6*vdd} {period/4 + 0.7*edge} {0.7*vdd}
++ {period/4 + 0.8*edge} {0.8*vdd} {period/4 + 0.9*edge} {0.9*vdd} {period/4 + edge} {vdd}
++ {3*period/4} {vdd} {3*period/4 + edge/2} {vdd/2} {3*period/4 + edge} 0 {period} 0) r=0 td={t_wake + period/4}
 rclock clock_src clock_pad 1k
 xclock_buffer clk clock_pad vdd_digital 0 clock_buffer
 
 * enable and reset rise together at wake
-venable enable_src 0 pwl(0 0 {t_wake} 0 {t_wake + edge} {vdd})
+venable enable_src 0 pwl(0 0 {t_wake} 0 {t_wake + edge/2} {vdd/2} {t_wake + edge} {vdd})
 renable enable_src enable_pad 1k
 xenable_buffer en enable_pad vdd_digital 0 pin_buffer
 rreset enable_src reset_pad 1k
@@ -86,6 +93,12 @@ c1 a b 47.7p
 rs a x 20k
 rct x b 390k
 cdl x b 33p
+.ends
+.subckt cell_resistor_high a b
+r1 a b 3.33meg
+.ends
+.subckt cell_capacitor_low a b
+c1 a b 4.77p
 .ends
 .subckt cell_trim a b
 r1 a b 10meg

@@ -1,3 +1,8 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+if {[info exists env(SIGNOFF_DIR)]} {
+    set folder $env(SIGNOFF_DIR)
+    set vdd $env(SIGNOFF_VDD)
+}
 set period 781.25e-9
 set sleep 37.3e-6
 set drive 0.01
@@ -19,6 +24,8 @@ proc cell_current {cell} {
     switch $cell {
         cell_resistor  { set zr 333e3; set zi 0.0 }
         cell_capacitor { set zr 0.0; set zi [expr {-1 / ($omega * 47.7e-12)}] }
+        cell_resistor_high  { set zr 3.33e6; set zi 0.0 }
+        cell_capacitor_low { set zr 0.0; set zi [expr {-1 / ($omega * 4.77e-12)}] }
         cell_lumped {
             set yr [expr {1 / 390e3}]
             set yi [expr {$omega * 33e-12}]
@@ -48,6 +55,13 @@ proc run_trim {} {
     }
     puts $output
     return [read_trim $output]
+}
+
+# the trim's result with the clock edge that the stimulus starts from
+proc trim_then_probe {} {
+    set trim_output [run_trim]
+    puts "trim_code = [dict get $trim_output code]"
+    return [dict replace $trim_output edge [probe_edge]]
 }
 
 proc read_trim {output} {
@@ -154,7 +168,7 @@ proc probe_edge {} {
 }
 
 # one wake, then a conversion for each mode, each armed ten cycles into the period before its window
-proc write_conversions {name cell modes code initial edge} {
+proc write_conversions {name cell modes code initial edge {extra {}}} {
     global period sleep drive periods cycles vdd
     set first [expr {$sleep + $period / 2}]
     set spacing [expr {128 * ((1 << $periods) + 1)}]
@@ -183,6 +197,7 @@ proc write_conversions {name cell modes code initial edge} {
     if {$initial ne ""} {
         lappend lines ".ic v(in)=$initial"
     }
+    lappend lines {*}$extra
     write_deck $name "t_wake=$sleep t_stop=$stop t_stimulus=$edge amplitude=$drive trim_code=$code conversions=[llength $modes]" \
         $lines conversion.ctl
 }

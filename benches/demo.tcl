@@ -1,9 +1,6 @@
 # lumped cell at code 16, untrimmed, real then imaginary, with the admittance the counts give
 
-set root [pwd]
-set folder $env(SIGNOFF_DIR)
-set vdd $env(SIGNOFF_VDD)
-source $root/benches/conversion.tcl
+source benches/conversion.tcl
 
 set code 16
 set edge [probe_edge]

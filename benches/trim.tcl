@@ -1,22 +1,21 @@
 # production trim at 27 C and 1.2 V, then the trimmed full-scale current at the corner on the same draw
 
-set root [pwd]
-set folder $env(SIGNOFF_DIR)
-set vdd $env(SIGNOFF_VDD)
-source $root/benches/conversion.tcl
+source benches/conversion.tcl
 
 set trim_output [run_trim]
 set code [dict get $trim_output code]
 
-# in is held 5 mV above and then below vcm, so the loop parks the comparator at d = 1 and then d = 0
+# in is held at vcm while init shorts the two, then 20 mV above and then below vcm, well past the ota's
+# offset, so the comparator parks at d = 1 and then d = 0
+set t_hold [expr {1e-6 + 66.5 * $period}]
 set t_step [expr {1e-6 + 100.5 * $period}]
 set t_stop [expr {1e-6 + 142.5 * $period}]
 set lines [static_sources]
 lappend lines "efollow hold_ref 0 vcm 0 1"
-lappend lines "voffset hold_ref hold pwl(0 5m $t_step 5m [expr {$t_step + 2e-9}] -5m)"
+lappend lines "voffset hold hold_ref pwl(0 0 $t_hold 0 [expr {$t_hold + 2e-9}] 20m $t_step 20m [expr {$t_step + 2e-9}] -20m)"
 lappend lines "vmeter hold in 0"
 write_deck fullscale [join [list t_wake=1u t_stop=$t_stop t_stimulus=1 amplitude=0 trim_code=$code conversions=0 \
-    t_step=$t_step t_sink_from=[expr {1e-6 + 70.5 * $period}] t_source_from=[expr {1e-6 + 110.5 * $period}]]] \
+    t_step=$t_step t_sink_from=[expr {1e-6 + 75.5 * $period}] t_source_from=[expr {1e-6 + 110.5 * $period}]]] \
     $lines fullscale.ctl
 
 set found [read_fullscale [lindex [run_decks fullscale] 0]]

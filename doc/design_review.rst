@@ -68,10 +68,10 @@ marked open has not been run to completion yet and stands in signoff/pending.
    * - 10
      - The whole-circuit transient stopped with time step too small.
      - fatal
-     - Estimated wire loads on every node of the cells, bench drivers of our own with wire loads in
-       place of the kit buffers, whose inner node stopped the startup bench at 32.87 us.
-     - Short benches run at every corner. Open: whole-circuit runs still stop after 200 to 900
-       cycles.
+     - Estimated wire loads on every node, bench drivers of our own in place of the kit buffers, and
+       a clock source with corners along its rising edge, so that no time step spans the clock
+       driver's switching or the comparator's decision (doc/failures.rst gives the traced cause).
+     - Five trim sessions at typical, about 9,300 cycles without a stop; conv and trim in CI.
    * - 11
      - The comparator's SR latch had no state in power-down, 4,988 nA at the slow corner.
      - serious

@@ -132,16 +132,34 @@ end, and without the capacitor it stopped at exactly 32.87 us. The benches now d
 through drivers of their own (benches/interface.spice) with estimated wire loads on every node, and keep
 the kit's inverters, which have no inner node, as the loads of the logic's inputs.
 
-Time step too small in the whole circuit (open)
------------------------------------------------
+Time step too small in the whole circuit
+----------------------------------------
 
-With wire loads on every node of the cells and the bench drivers, the deterministic stops in the short
-benches are gone, but every whole-circuit run still stops after 200 to 900 clock cycles. The stops fall
-on rising clock edges, where the clock driver's first stage switches, with every node of the Newton
-solution NaN and no node or instance recorded. A stronger clock driver, a slower clock edge, gear or
-trap, and reltol 1e-3 or 1e-4 move the stop and do not remove it. The kit's transistors carry an inner
-gate node (gp) that, with rfmode at 0, has no gate resistance, and the stripped simulator gives no way to
-see which device returns the NaN. The cause is not found, so the conv and trim benches do not complete.
+With wire loads on every node of the cells and the bench drivers, every whole-circuit run still stopped
+after 50 to 900 clock cycles, with every node NaN and no instance recorded. A wrapper around the kit's
+compiled PSP model, loaded into ngspice for the investigation only, logged each instance's terminal
+voltages and the whole solution at every Newton iteration of the failing steps. Each stop began the same
+way. One time step spanned a switching event: the whole clock driver (0.8 ns on a 2 ns falling edge, and
+5 ns on a rising edge whose end corner ngspice had skipped), or a comparator decision near
+metastability, where the latch stays balanced, the truncation error allows the step to double, and the
+latch then flips within a 0.27 to 0.5 ns step. The PSP model has no junction-voltage limiting, so the
+iterations drove the clock to -1.9 V or a latch node to 12.7 V, the comparator's latches and SR latch then
+swung ever further beyond the rails, and after 15 to 30 iterations a node passed 2 kV and the next
+iterate overflowed to NaN. ngspice raises the iteration limit of every step to at least 100 whatever
+itl4 says, and it starts each retry from the last iterate, so every shorter step was evaluated at NaN
+as well, down to 6.25e-20 s. A plain source deck showed the skipped corner: with a 200 ps pulse edge, 35
+of 164 rising edges had no time point at the end of the ramp.
+
+The clock source is now a piecewise-linear wave whose period starts in the middle of the low phase,
+because ngspice can miss the first corner after a period starts. Its rising edge has a corner at every
+10% of the swing from half swing to the top, and its falling edge one at half swing, so the time step
+restarts at about 20 ps where the clock buffer switches and stays at 100 ps or less while the
+comparator decides. A corner at half swing alone still left stops in three of ten trim sessions at
+typical and in the trim at the slow corner, and the one traced was a comparator decision in a 0.27 ns
+step 1.2 ns into a rising edge. 20 fF on the four latch nodes, tried on the same sessions, only moved
+the flip later (a stop in a 0.5 ns step 3 ns into an edge) and was not kept. With the corners on the rising edge the five trim sessions at typical ran about 9,300 cycles
+(three ended at 1,409 cycles and two took a third reading to about 2,560) without a stop. The enable
+source got the corner at half swing as well.
 
 Integration method and the counts
 ---------------------------------

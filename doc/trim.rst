@@ -67,7 +67,6 @@ edge, which raises sync, so the sine crosses zero upward at phase 0.
 Each reading is checked before its count is used, and the trim fails on any of these:
 
 - an error line from ngspice, an early exit, or more than 5,000 lines in one step;
-- a step that takes longer than 300 s plus 5 s for each simulated cycle;
 - a transient that stops short of the planned time;
 - done rising more than a quarter cycle away from the edge that closes the window;
 - a trim pin away from its rail (10% of the supply) anywhere in the window;
@@ -75,3 +74,28 @@ Each reading is checked before its count is used, and the trim fails on any of t
 - a count that is not a whole number, or not positive.
 
 The count is read from the count node 100 ns after done rises.
+
+Trimmed full-scale budget
+-------------------------
+
+The row fullscale_trimmed allows 3% between the trimmed full scale and 40 nA at every corner and
+sample. The trim is taken at 27 C and 1.2 V on the die's own process and draw, and the row is judged at
+the corner's temperature and supply, so the budget holds these terms. Half a step follows from the law,
+0.5 / (42 + code).
+
+============================================ ============== ============== ===================================
+Term                                         code 0         code 31        Source
+============================================ ============== ============== ===================================
+half a step                                  1.19%          0.68%          the law
+residue of the N = 8 reading                 0.36%          0.36%          trim bench, typical, 5 samples
+temperature, 27 C to the corner              open           open           see below
+supply, 1.2 V to the corner                  open           open           not yet run apart
+mismatch drift after the trim                in the row     in the row     the row is judged on the same draw
+============================================ ============== ============== ===================================
+
+At the typical corner the five samples trimmed to codes 15 to 23 and read 0.44% to 1.57% from 40 nA
+(trim bench, schematic). By the law, the untrimmed currents at code 16 and 27 C, about 34.6 nA on
+the slow and 51.7 nA on the fast process, move the nominal code to about 25 and 3. The fast
+corner's full scale rises about 10% from 27 to 70 C, which alone exceeds the 3% budget and is not yet
+explained, so the budget does not close at the fast corner (signoff/pending). A mismatch spread of
+8.7% at typical would also push some fast dies below code 0.

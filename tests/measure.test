@@ -127,6 +127,15 @@ test trim-no-code {a trim that printed no code fails} -body {
     read_trim [read_case trim_output_nocode.log]
 } -returnCodes error -match glob -result {*no code}
 
+test high-impedance-cells {100 mV across ten times the impedance gives the same 30 nA} -body {
+    set saved $::drive
+    set ::drive 0.1
+    lassign [cell_current cell_resistor_high] resistor_real
+    lassign [cell_current cell_capacitor_low] capacitor_real capacitor_imaginary
+    set ::drive $saved
+    list [format %.2f [expr {$resistor_real * 1e9}]] [format %.2f [expr {$capacitor_imaginary * 1e9}]]
+} -result {30.02 29.97}
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -27,19 +27,30 @@ circuit. No layout exists yet. signoff/pending lists every row that is not met, 
 | trim_range (%) | 25 | 26.1 | no figure | 27.2 | pending |
 | trim_step (%, worst of 5 samples) | 2 | 1.89 | no figure | 1.95 | pending |
 | trim_monotonic (%, least of 5 samples) | 0 | 1.58 | no figure | 1.65 | pending |
-| function_tt and every conv row | 3 | not completed | | | pending |
-| fullscale_trimmed | 3 | not completed | | | pending |
+| function_tt, lumped cell (% FS) | 3 | 0.106 | | | met |
+| count_real_phase0 (% FS) | 3 | 0.776 | | | met at tt |
+| count_imag_phase90 (% FS) | 3 | 0.738 | | | met at tt |
+| imag_at_phase0 (% FS) | 2 | 0 | | | met at tt |
+| wake (% FS) | 3 | 0.776 | | | met at tt |
+| active_power (uW) | 10 | 6.28 | | | met |
+| fullscale_trimmed (%, worst of 5 samples) | 3 | 1.57 | | | met at tt |
 
-The whole circuit converts. The demo bench's first conversion of the lumped cell at typical, code 16,
-read a real count of 104 against 103.8 expected from the cell's admittance and the DAC's 39.4 nA at
-code 16. The first reading of the trim at typical read 60 counts at N = 1. Every whole-circuit run so
-far has nevertheless stopped after 200 to 900 clock cycles with "Timestep too small" at a rising clock
-edge, so no conv or trim bench has completed. doc/failures.rst describes what was found.
+The conv bench at typical trimmed the die to code 17 and then converted the three cells, each from a
+wake after 37.3 us of sleep. The resistive cell read 120, 0 and 120 (real, imaginary, real, against
+122.0 and 0 expected at 40 nA), the capacitive cell 124, 0 and 124 (imaginary, real, imaginary, against
+122.1 and 0.4), and the lumped cell 102 and 76 against 102.3 and 75.9. sync fell 0.004 degrees from the
+stimulus's zero crossing, and the DAC current where the first window opens was 40.12 nA, within 0.003%
+of its final value. The largest excursion of vout from vcm was 71 mV. The capacitive cell, charged to
+0.3 V in sleep, stood at 0.26 V at the first time point, and its first count after the wake read the
+same as the later two.
 
 ## Simulation cost
 
-The budget is counted in whole-circuit clock cycles of 781.25 ns on one thread. These figures come
-from one N = 1 reading at code 16, typical corner, 261 cycles, run alone on this 8-core machine.
+The budget is counted in whole-circuit clock cycles of 781.25 ns on one thread. The conversion decks use
+gear integration with reltol 1e-3 and xtrtol 7, which gave the same counts as gear with the default
+truncation tolerance at half the time points. An earlier comparison on one N = 1 reading at code 16
+(261 cycles, typical, run alone on this 8-core machine, before the clock source below) is kept for
+reference.
 
 | Settings | Points a cycle | Seconds a cycle | Count |
 |---|---|---|---|
@@ -47,26 +58,34 @@ from one N = 1 reading at code 16, typical corner, 261 cycles, run alone on this
 | gear, reltol 1e-3, xtrtol 7 (used) | 80 | 0.62 | 62 |
 | trap, reltol 1e-3, xtrtol 7 | 54 | 0.43 | 58, rejected |
 
-About 20 time points fall in the first 4 ns after each rising and each falling clock edge. Lengthening
-the delays of the logic bridges from 10 and 200 ps to 1 ns saved no points. Gating the count bus so that
-it reaches the analog side only while done is high removes 16 bridge outputs that toggled every cycle.
-The trim session at typical (stopped after about 935 cycles) and the demo run (684 cycles) took 82 and
-76 points a cycle. Their seconds are not quoted, because other simulations shared the machine.
+The clock source now has corners along its rising edge, so that no time step spans the comparator's
+decision (doc/failures.rst). That costs time points. These whole runs at typical were made with it,
+each sharing the machine with seven to nine other simulations, so their seconds are upper bounds.
 
-At 0.62 s a cycle the plan's 43,000 cycles of CI come to about 7.4 core-hours, against 3 planned.
-One trim is about 1,410 cycles and one conv run of three conversions 1,280 cycles, estimated at 15 and
-13 minutes from 0.62 s a cycle, because no trim or conv run has completed yet. The command benches'
-minutes (conv 60, trim 40) are set from these estimates with room for the slow corner. Two whole runs of `.ci/run` on clean clones took 614 and 945 s (ci_wall_s), short only
-because every conv and trim run stopped early. In both, the 15 trim sessions stopped at the same times,
-between 18.6 and 481 us, and the three that passed their first reading at typical read 60, 64 and 68
-counts at N = 1.
+| Run | Cycles | Points a cycle | Seconds a cycle |
+|---|---|---|---|
+| trim session, 3 of 5 samples (two readings) | 1,409 | 104 to 106 | 0.64 |
+| trim session, 2 of 5 samples (three readings) | 2,561 | 101 to 102 | 0.68 |
+| demo, lumped cell, two conversions | 818 | 98 | 0.62 |
+| conv, one deck of three conversions | 1,202 | 97 to 101 | 0.67 to 0.71 |
+
+With a corner at half swing alone, 27 to 29 points fell within 20 ns of each clock edge and about 25
+in the rest of the cycle. ngspice's KLU solver saved nothing on that deck (152 s against 154 s for 258
+cycles), so the time goes into the PSP evaluations. Lengthening the delays of the logic
+bridges saved no points, and the count bus reaches the analog side only while done is high. A cycle
+costs about 0.6 s against the 0.25 s planned, so CI's conv and trim runs at every corner and sample,
+about 40,000 cycles, come to about 7 core-hours against 3. The command benches' minutes (conv 90, trim
+60, study 60) allow for a shared machine and the slower corners.
 
 ## Use
 
     make check    # logic test, trim and measurement tests
     make demo     # the lumped cell at typical on transistors, code 16, counts and admittance
+    make study    # virtual ground and overload studies at the slow corner, after a trim
 
-`make demo` prints the two counts, the conductance and susceptance they give and the cell's own. It
-currently stops with "Timestep too small" before its second conversion ends.
+`make demo` prints the two counts, the conductance and susceptance they give and the cell's own. At
+typical it read 104 and 78 against 102.3 and 75.9 expected at 40 nA, so 2.553 and 1.914 uS against the
+cell's 2.510 and 1.864 uS. Code 16 is untrimmed there (about 39.4 nA), which accounts for 1.5% of the
+difference. The demo runs 818 cycles, about 9 minutes on a shared machine.
 
 The sign-off tool `signoff` is required. Only a run that ends in SIGNOFF PASS is signed off.
