@@ -19,7 +19,8 @@ marked open has not been run to completion yet and stands in signoff/pending.
      - CI did not fit its time: every bench trimmed for itself, about 184 runs of 256 cycles.
      - fatal
      - Wake measured inside conv, one trim a sample in one ngspice session, budget counted in cycles.
-     - Cost table of the README. Open: a cycle costs 0.62 s against 0.25 s planned.
+     - Cost table of the README. Open: a cycle costs 0.64 to 0.71 s on a shared machine against
+       0.25 s planned, and the CI run took 4,210 s against 30 minutes.
    * - 2
      - Resetting the integrating capacitor made the OTA a follower of the 47.7 pF cell, near 18 degrees
        of phase margin.
@@ -31,13 +32,18 @@ marked open has not been run to completion yet and stands in signoff/pending.
      - The in node was no virtual ground: 0.23 mV of 10 mV at 1 pF and 1 MHz, 0.7% of full scale.
      - serious
      - C times the OTA's unity-gain frequency of 40 pF MHz or more, trim current through 10 Mohm.
-     - Row virtual_ground_speed: 54.3, 64.8 and 43.3 pF MHz (tt, slow, fast). The 10 mV against
-       100 mV study is open.
+     - Row virtual_ground_speed: 54.3, 64.8 and 43.3 pF MHz (tt, slow, fast). make study at the slow
+       corner, trim code 27, N = 2, read from its decks' logs because the run failed on the 45 nA deck
+       (see 4): the resistive cell read 0.79% FS high at 10 mV and 0.66% at 100 mV
+       across 3.33 Mohm, the capacitive cell 1.52% at both, so the virtual ground term is 0.13% and 0%
+       of full scale, within one count (0.39%).
    * - 4
      - A 60 nA input overloaded the loop.
      - serious
      - Rated input 35 nA peak plus DC, overload stated in the datasheet.
-     - Study at 35 nA plus 5 nA DC and 45 nA is open.
+     - make study at the slow corner: 35 nA peak plus 5 nA DC read 1.33% FS high with vout at most
+       48.9 mV from vcm (70 mV budgeted). The 45 nA run stopped with time step too small at 247 us,
+       inside its window, so the listed overload has no figure yet (open).
    * - 5
      - The trim law with b of 45 or 35 missed trim_range or trim_step.
      - serious
@@ -48,18 +54,20 @@ marked open has not been run to completion yet and stands in signoff/pending.
      - The trimmed full-scale budget did not close at the fast corner with an N = 4 confirmation.
      - serious
      - N = 8 confirmation, budget taken at the lowest code reached.
-     - trim bench. Open: the session stops before the confirmation ends.
+     - trim bench at typical, 5 samples: 0.44% to 1.57% from 40 nA (limit 3%). Budget in
+       doc/trim.rst. Slow and fast are open.
    * - 7
      - A stopped clock or a reset slipped the stimulus phase.
      - serious
      - sync is the contract with the stimulus, which restarts from it.
-     - Logic test (sync rises on the first edge after reset). The conv runs with a 37.3 us sleep are
-       open.
+     - Logic test (sync rises on the first edge after reset). conv at typical, each run woken after
+       37.3 us of sleep: sync 0.004 degrees from the stimulus's zero crossing.
    * - 8
      - One wake gave only one of the two wake counts.
      - serious
      - Each conv run starts asleep and wakes, real first in the R run, imaginary first in the C run.
-     - conv. Open.
+     - conv at typical: row wake 0.776% FS (resistor real first, 120 against 122.0; capacitor
+       imaginary first, 124 against 122.1).
    * - 9
      - The DAC was still starting 65 us after enable.
      - fatal
@@ -91,7 +99,8 @@ marked open has not been run to completion yet and stands in signoff/pending.
      - A 900-cycle trim could not hold the trimmed budget.
      - fatal
      - N = 8 confirmation kept, trim of about 1,410 cycles.
-     - trim bench. Open.
+     - trim bench at typical: 1,409 cycles for three samples, 2,561 for the two that took a third
+       reading.
    * - 15
      - The CPU table exceeded its own total.
      - serious
@@ -106,7 +115,8 @@ marked open has not been run to completion yet and stands in signoff/pending.
      - A mismatch sigma of 3% left slow dies out of reach.
      - serious
      - Sigma at 2.5% or less.
-     - fullscale_trimmed at slow with 5 samples. Open.
+     - fullscale_trimmed in CI at slow: 3.64% to 8.43% on three samples, one at the top code, and
+       two stopped. Open.
    * - 18
      - With 1 pF and a 4 MHz OTA the virtual ground needs 2.5 cycles to settle under the 47.7 pF cell,
        and swaps can carry up to 10.7 counts.
@@ -117,7 +127,8 @@ marked open has not been run to completion yet and stands in signoff/pending.
      - A capacitive cell that drifted in sleep could not be recharged within 100 us.
      - serious
      - Switch from in to vcm closed during init, capacitive conv run starting at 0.3 V.
-     - conv capacitive run. Open.
+     - conv capacitive run at typical: the cell stood at 0.26 V at the first time point, and the
+       first count after the wake read 124 as the later one.
    * - 20
      - A phase counter reset to 0 gave no sync edge at wake.
      - serious

@@ -158,8 +158,11 @@ comparator decides. A corner at half swing alone still left stops in three of te
 typical and in the trim at the slow corner, and the one traced was a comparator decision in a 0.27 ns
 step 1.2 ns into a rising edge. 20 fF on the four latch nodes, tried on the same sessions, only moved
 the flip later (a stop in a 0.5 ns step 3 ns into an edge) and was not kept. With the corners on the rising edge the five trim sessions at typical ran about 9,300 cycles
-(three ended at 1,409 cycles and two took a third reading to about 2,560) without a stop. The enable
-source got the corner at half swing as well.
+(three ended at 1,409 cycles and two took a third reading to about 2,560) without a stop, and the conv
+and demo runs at typical ran to the end. The enable source got the corner at half swing as well. At the
+slow corner one of the six study runs still stopped, 6.9 ns after a rising edge and so after the
+clock's last corner, where Newton swung the comparator's output inverter and SR latch by 0.1 to 0.4 V
+from one iteration to the next in a 0.36 ns step. That stop is open.
 
 Integration method and the counts
 ---------------------------------

@@ -13,9 +13,10 @@ admittance at 10 kHz as signed counts.
 
 ## Results
 
-All figures are from schematic simulation with `signoff sim signoff/riclock.toml BENCH --corner C`
-(junction areas and estimated wire loads, no extraction), run during the current work on the whole
-circuit. No layout exists yet. signoff/pending lists every row that is not met, with its reason.
+All figures are from schematic simulation (junction areas and estimated wire loads, no extraction) in
+the CI run of `.ci/run` on a clean clone of the commit that put in the clock corners, unless a row
+names a `signoff sim` bench run. No layout exists yet. signoff/pending lists every row that is not met,
+with its reason.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -23,19 +24,20 @@ circuit. No layout exists yet. signoff/pending lists every row that is not met, 
 | DAC settled within 0.5% after enable (us, startup bench) | 50 | 15.1 | 20.8 | 27.0 | printed |
 | integrator_pm (deg) | 60 | 74.7 | 73.2 | 72.8 | met |
 | virtual_ground_speed (pF MHz) | 40 | 54.3 | 64.8 | 43.3 | met |
-| sleep_current (nA), judged at fast | 100 | 4.0 | 0.31 | 74.4 | met |
+| sleep_current (nA), judged at fast | 100 | | | 74.4 | met |
 | trim_range (%) | 25 | 26.1 | no figure | 27.2 | pending |
 | trim_step (%, worst of 5 samples) | 2 | 1.89 | no figure | 1.95 | pending |
 | trim_monotonic (%, least of 5 samples) | 0 | 1.58 | no figure | 1.65 | pending |
 | function_tt, lumped cell (% FS) | 3 | 0.106 | | | met |
-| count_real_phase0 (% FS) | 3 | 0.776 | | | met at tt |
-| count_imag_phase90 (% FS) | 3 | 0.738 | | | met at tt |
-| imag_at_phase0 (% FS) | 2 | 0 | | | met at tt |
-| wake (% FS) | 3 | 0.776 | | | met at tt |
+| function, lumped cell (% FS) | 3 | 0.106 | stopped | stopped | pending |
+| count_real_phase0 (% FS) | 3 | 0.776 | stopped | -4.7 | pending |
+| count_imag_phase90 (% FS) | 3 | 0.738 | stopped | stopped | pending |
+| imag_at_phase0 (% FS) | 2 | 0 | stopped | 0 | pending |
+| wake (% FS) | 3 | 0.776 | stopped | -4.7 | pending |
 | active_power (uW) | 10 | 6.28 | | | met |
-| fullscale_trimmed (%, worst of 5 samples) | 3 | 1.57 | | | met at tt |
+| fullscale_trimmed (%, 5 samples) | 3 | 0.44 to 1.57 | 3.64 to 8.43, 2 stopped | 9.57 to 17.19, 1 stopped | pending |
 
-The conv bench at typical trimmed the die to code 17 and then converted the three cells, each from a
+At typical the conv bench trimmed the die to code 17 and then converted the three cells, each from a
 wake after 37.3 us of sleep. The resistive cell read 120, 0 and 120 (real, imaginary, real, against
 122.0 and 0 expected at 40 nA), the capacitive cell 124, 0 and 124 (imaginary, real, imaginary, against
 122.1 and 0.4), and the lumped cell 102 and 76 against 102.3 and 75.9. sync fell 0.004 degrees from the
@@ -43,6 +45,11 @@ stimulus's zero crossing, and the DAC current where the first window opens was 4
 of its final value. The largest excursion of vout from vcm was 71 mV. The capacitive cell, charged to
 0.3 V in sleep, stood at 0.26 V at the first time point, and its first count after the wake read the
 same as the later two.
+
+The slow and fast corners are not closed. One conv deck at each stopped with time step too small, as
+did three of the ten trim sessions there. The trim at 27 C leaves the full scale about 10% high at the
+fast corner's 70 C and up to 8% low at the slow corner's 0 C, where one sample needed the top code. The
+untrimmed spread of the reference and its rise at the hot fast corner are the next work.
 
 ## Simulation cost
 
@@ -58,8 +65,8 @@ reference.
 | gear, reltol 1e-3, xtrtol 7 (used) | 80 | 0.62 | 62 |
 | trap, reltol 1e-3, xtrtol 7 | 54 | 0.43 | 58, rejected |
 
-The clock source now has corners along its rising edge, so that no time step spans the comparator's
-decision (doc/failures.rst). That costs time points. These whole runs at typical were made with it,
+The clock source now has corners along its rising edge, so that the time step stays short while the
+comparator decides (doc/failures.rst). That costs time points. These whole runs at typical were made with it,
 each sharing the machine with seven to nine other simulations, so their seconds are upper bounds.
 
 | Run | Cycles | Points a cycle | Seconds a cycle |
@@ -69,13 +76,19 @@ each sharing the machine with seven to nine other simulations, so their seconds 
 | demo, lumped cell, two conversions | 818 | 98 | 0.62 |
 | conv, one deck of three conversions | 1,202 | 97 to 101 | 0.67 to 0.71 |
 
-With a corner at half swing alone, 27 to 29 points fell within 20 ns of each clock edge and about 25
-in the rest of the cycle. ngspice's KLU solver saved nothing on that deck (152 s against 154 s for 258
-cycles), so the time goes into the PSP evaluations. Lengthening the delays of the logic
-bridges saved no points, and the count bus reaches the analog side only while done is high. A cycle
-costs about 0.6 s against the 0.25 s planned, so CI's conv and trim runs at every corner and sample,
-about 40,000 cycles, come to about 7 core-hours against 3. The command benches' minutes (conv 90, trim
-60, study 60) allow for a shared machine and the slower corners.
+Run alone on the machine, the start of one trim session with the final clock (wake, init and the
+N = 1 reading at code 16, 256 cycles, the second mismatch sample at typical) took 26,773 points in
+143 s, 105 points and 0.56 s a cycle.
+
+With a corner at half swing alone, 27 to 29 points fell within 20 ns of each clock edge and about 25 in
+the rest of the cycle. ngspice's KLU solver saved nothing on that deck (152 s against 154 s for 258
+cycles), so the time goes into the PSP evaluations. Lengthening the delays of the logic bridges saved no
+points, and the count bus reaches the analog side only while done is high. A cycle costs 0.56 s alone
+and about 0.65 s on a shared machine, against the 0.25 s planned. The CI run above took 4,210 s
+(ci_wall_s) on this 8-core machine against 30 minutes, most of it in the trims of 15 samples and the
+conv runs at three corners. Run to the end, these come to about 40,000 cycles, estimated at 7 core-hours
+from 0.65 s a cycle, against 3. The command benches' minutes (conv 90, trim 60, study 60) allow for a
+shared machine and the slower corners.
 
 ## Use
 
