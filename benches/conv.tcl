@@ -21,9 +21,7 @@ set outputs [run_decks {*}$names]
 
 foreach {name cell modes initial} $runs output $outputs {
     set found($name) [read_results $name $output [llength $modes]]
-    if {abs([dict get $found($name) draw_uv] - [dict get $trim_output draw_uv]) > 1e-3} {
-        fail "$name saw another mismatch draw than the trim"
-    }
+    check_draw $name $found($name) $trim_output
     set index 0
     foreach count [dict get $found($name) counts] mode $modes {
         incr index

@@ -64,6 +64,13 @@ proc trim_then_probe {} {
     return [dict replace $trim_output edge [probe_edge]]
 }
 
+# a deck run after the trim must see the trim's own mismatch draw
+proc check_draw {name found trim_output} {
+    if {abs([dict get $found draw_uv] - [dict get $trim_output draw_uv]) > 1e-3} {
+        fail "$name saw another mismatch draw than the trim"
+    }
+}
+
 proc read_trim {output} {
     if {![regexp -line {^code = (\d+)$} $output -> code]} {
         fail "the trim printed no code"

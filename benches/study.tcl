@@ -29,9 +29,7 @@ set outputs [run_decks {*}$names]
 
 foreach {name cell mode amplitude extra} $runs output $outputs {
     set found [read_results $name $output 1]
-    if {abs([dict get $found draw_uv] - [dict get $trim_output draw_uv]) > 1e-3} {
-        fail "$name saw another mismatch draw than the trim"
-    }
+    check_draw $name $found $trim_output
     if {![regexp -line {^vout_excursion_mv = (\S+)$} $output -> excursion] || ![string is double -strict $excursion]} {
         fail "$name printed no vout excursion"
     }
