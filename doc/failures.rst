@@ -153,16 +153,17 @@ of 164 rising edges had no time point at the end of the ramp.
 The clock source is now a piecewise-linear wave whose period starts in the middle of the low phase,
 because ngspice can miss the first corner after a period starts. Its rising edge has a corner at every
 10% of the swing from half swing to the top, and its falling edge one at half swing, so the time step
-restarts at about 20 ps where the clock buffer switches and stays at 100 ps or less while the
-comparator decides. A corner at half swing alone still left stops in three of ten trim sessions at
-typical and in the trim at the slow corner, and the one traced was a comparator decision in a 0.27 ns
-step 1.2 ns into a rising edge. 20 fF on the four latch nodes, tried on the same sessions, only moved
-the flip later (a stop in a 0.5 ns step 3 ns into an edge) and was not kept. With the corners on the rising edge the five trim sessions at typical ran about 9,300 cycles
-(three ended at 1,409 cycles and two took a third reading to about 2,560) without a stop, and the conv
-and demo runs at typical ran to the end. The enable source got the corner at half swing as well. At the
-slow corner one of the six study runs still stopped, 6.9 ns after a rising edge and so after the
-clock's last corner, where Newton swung the comparator's output inverter and SR latch by 0.1 to 0.4 V
-from one iteration to the next in a 0.36 ns step. That stop is open.
+restarts at about 20 ps where the clock buffer switches and stays at 100 ps or less while the comparator
+decides. A corner at half swing alone still left stops in three of ten trim sessions at typical and in
+the trim at the slow corner, and the one traced was a comparator decision in a 0.27 ns step 1.2 ns into
+a rising edge. 20 fF on the four latch nodes, tried on the same sessions, only moved the flip later (a
+stop in a 0.5 ns step 3 ns into an edge) and was not kept. With the corners on the rising edge the five
+trim sessions at typical (trim bench, schematic) ran about 9,300 cycles (three ended at 1,409 cycles and
+two took a third reading to about 2,560) without a stop, and the conv and demo runs at typical ran to
+the end. The enable source got the corner at half swing as well. At the slow corner one of the six runs
+of make study still stopped, 6.9 ns after a rising edge and so after the clock's last corner, where
+Newton swung the comparator's output inverter and SR latch by 0.1 to 0.4 V from one iteration to the
+next in a 0.36 ns step. That stop is open.
 
 Integration method and the counts
 ---------------------------------

@@ -95,7 +95,9 @@ mismatch drift after the trim                in the row     in the row     the r
 
 At the typical corner the five samples trimmed to codes 15 to 23 and read 0.44% to 1.57% from 40 nA
 (trim bench, schematic). By the law, the untrimmed currents at code 16 and 27 C, about 34.6 nA on
-the slow and 51.7 nA on the fast process, move the nominal code to about 25 and 3. The fast
-corner's full scale rises about 10% from 27 to 70 C, which alone exceeds the 3% budget and is not yet
-explained, so the budget does not close at the fast corner (signoff/pending). A mismatch spread of
+the slow process (startup bench) and 51.7 nA on the fast process (dac bench), both schematic, move the
+nominal code to about 25 and 3. The fast corner's full scale rises about 10% from 27 to 70 C (startup
+bench, schematic), which alone exceeds the 3% budget and is not yet explained, so the budget does not
+close at the fast corner. The CI run confirms it: the trimmed full scale read 9.6% to 17.2% high at
+the fast corner and 3.6% to 8.4% low at the slow corner (trim bench, schematic, signoff/pending). A mismatch spread of
 8.7% at typical would also push some fast dies below code 0.
