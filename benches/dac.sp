@@ -1,9 +1,21 @@
-dac full-scale current over all 32 trim codes, fed by the reference
+dac full-scale current over all 32 trim codes, fed by the reference, woken as in use
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/interface.spice
 
+* a dc sweep found no operating point at the slow corner, where the solver kept the dac mirrors dead
+* while the startup bench woke them in 20 us, so the codes are stepped in one transient after a wake:
+* en rises at 2 us, init stays high for the 64 cycles of init (50 us), then code k holds for one slot,
+* sourcing (d low) in its first half and sinking (d high) in its second
+* the start-up boost and the cascode kicks switch during the wake, and a time step that spanned one of
+* their edges stopped the run (time step too small), so a pacing source puts a breakpoint every 10 ns
+* until the first slot
+.param t_wake=2u t_first=60u slot=160u edge=10n
+.param t_stop={t_first + 32*slot}
+
 vsupply vdd 0 {vdd}
+vpace pace 0 pulse(0 1 0 {edge} {edge} {edge} {3*edge} {t_first/(3*edge)})
+rpace pace 0 1meg
 vmeter vdd vdd_dac 0
 
 * reference, its ota bias output loaded by a diode like the ota's own
@@ -16,35 +28,33 @@ vground ground_force out 0
 xwire_out out 0 cparasitic c=50f
 
 * control levels through kit buffers
-ven en_source 0 {vdd}
+ven en_source 0 pwl(0 0 {t_wake} 0 {t_wake + edge} {vdd})
 ren en_source en_level 1k
 xbuffer_en en en_level vdd 0 pin_buffer
-vinit init_source 0 0
+vinit init_source 0 pwl(0 {vdd} {t_wake + 50u} {vdd} {t_wake + 50u + edge} 0)
 rinit init_source init_level 1k
 xbuffer_init init init_level vdd 0 pin_buffer
-vd d_source 0 0
+vd d_source 0 pulse(0 {vdd} {t_first + slot/2} {edge} {edge} {slot/2 - edge} {slot})
 rd d_source d_level 1k
 xbuffer_d d d_level vdd 0 pin_buffer
-bdn dn_source 0 v = {vdd} - v(d_source)
+vdn dn_source 0 pulse({vdd} 0 {t_first + slot/2} {edge} {edge} {slot/2 - edge} {slot})
 rdn dn_source dn_level 1k
 xbuffer_dn dn dn_level vdd 0 pin_buffer
 
-* trim code from one swept source, one kit buffer a bit
-vcode code 0 0
-rcode code 0 1meg
-bt0 t0_source 0 v = {vdd}*(floor(v(code) + 0.5) - 2*floor(floor(v(code) + 0.5)/2))
-bt1 t1_source 0 v = {vdd}*(floor((v(code) + 0.5)/2) - 2*floor(floor((v(code) + 0.5)/2)/2))
-bt2 t2_source 0 v = {vdd}*(floor((v(code) + 0.5)/4) - 2*floor(floor((v(code) + 0.5)/4)/2))
-bt3 t3_source 0 v = {vdd}*(floor((v(code) + 0.5)/8) - 2*floor(floor((v(code) + 0.5)/8)/2))
-bt4 t4_source 0 v = {vdd}*floor((v(code) + 0.5)/16)
+* trim code, one binary counter bit a source, code 0 until the first slot
+vt0 t0_source 0 pulse(0 {vdd} {t_first + slot} {edge} {edge} {slot - edge} {2*slot})
 rt0 t0_source t0_level 1k
 xbuffer_t0 t0 t0_level vdd 0 pin_buffer
+vt1 t1_source 0 pulse(0 {vdd} {t_first + 2*slot} {edge} {edge} {2*slot - edge} {4*slot})
 rt1 t1_source t1_level 1k
 xbuffer_t1 t1 t1_level vdd 0 pin_buffer
+vt2 t2_source 0 pulse(0 {vdd} {t_first + 4*slot} {edge} {edge} {4*slot - edge} {8*slot})
 rt2 t2_source t2_level 1k
 xbuffer_t2 t2 t2_level vdd 0 pin_buffer
+vt3 t3_source 0 pulse(0 {vdd} {t_first + 8*slot} {edge} {edge} {8*slot - edge} {16*slot})
 rt3 t3_source t3_level 1k
 xbuffer_t3 t3 t3_level vdd 0 pin_buffer
+vt4 t4_source 0 pulse(0 {vdd} {t_first + 16*slot} {edge} {edge} {16*slot - edge} {32*slot})
 rt4 t4_source t4_level 1k
 xbuffer_t4 t4 t4_level vdd 0 pin_buffer
 
@@ -52,32 +62,33 @@ xdut vdd_dac 0 en init d dn out vcm idac t0 t1 t2 t3 t4 dac
 
 .control
 let supply = @vsupply[dc]
+let t_first = 60u
+let slot = 160u
 let failed = 0
 
-* the sweep carries each solution on, so the self-biased reference stays started
-dc vcode 0 31 1 vd 0 $&supply $&supply
-let count = length(vground#branch)
-if count = 64
-  let source_current = -vground#branch[0,31]
-  let sink_current = vground#branch[32,63]
-  let idd16 = (vmeter#branch[16] + vmeter#branch[48])/2
-  let vcm16 = v(vcm)[16]
-  let cascode_source = v(xdut.source_tail)[16] - v(xdut.source)[16]
-  let cascode_sink = v(xdut.sink)[48] - v(xdut.sink_tail)[48]
-  let cascode_min_mv = 1000*min(cascode_source, cascode_sink)
-  let mirror_source_mv = 1000*(v(vdd_dac)[16] - v(xdut.source_tail)[16])
-  let mirror_sink_mv = 1000*v(xdut.sink_tail)[48]
-  let mirror_min_mv = min(mirror_source_mv, mirror_sink_mv)
-  let dump_offset = abs(v(xdut.dump) - v(vcm))
-  let dump_offset_mv = 1000*max(dump_offset[16], dump_offset[48])
-else
-  echo "sweep gave $&count points"
-  let failed = 1
-  let source_current = vector(32)*0
-  let sink_current = vector(32)*0
+save i(vground) i(vmeter) v(vcm) v(vdd_dac) v(xdut.source) v(xdut.source_tail) v(xdut.sink) v(xdut.sink_tail) v(xdut.dump)
+tran 100n 5.18e-3 0 1u
+
+* each reading averages the last 30% of its half slot; a code change kicks the master gate, which
+* then settles with a time constant near 7 us at typical
+let source_current = vector(32)
+let sink_current = vector(32)
+let code = 0
+while code < 32
+  let ta = t_first + code*slot + 0.35*slot
+  let tb = t_first + code*slot + 0.5*slot
+  let reading = -1
+  meas tran reading avg i(vground) from=$&ta to=$&tb
+  let source_current[code] = -reading
+  let ta = t_first + code*slot + 0.85*slot
+  let tb = t_first + (code + 1)*slot
+  let reading = -1
+  meas tran reading avg i(vground) from=$&ta to=$&tb
+  let sink_current[code] = reading
+  let code = code + 1
 end
 
-* plausibility of every reading
+* plausibility of every reading, which also catches a measure that kept its sentinel
 let code = 0
 while code < 32
   if source_current[code] < 10n or source_current[code] > 100n or sink_current[code] < 10n or sink_current[code] > 100n
@@ -86,6 +97,21 @@ while code < 32
   end
   let code = code + 1
 end
+
+* headroom and supply at code 16, sourcing and sinking
+let ts = t_first + 16.5*slot - 1u
+let tk = t_first + 17*slot - 1u
+meas tran idd_source find i(vmeter) at=$&ts
+meas tran idd_sink find i(vmeter) at=$&tk
+meas tran vcm16 find v(vcm) at=$&ts
+meas tran vdd_source find v(vdd_dac) at=$&ts
+meas tran tail_source find v(xdut.source_tail) at=$&ts
+meas tran node_source find v(xdut.source) at=$&ts
+meas tran node_sink find v(xdut.sink) at=$&tk
+meas tran tail_sink find v(xdut.sink_tail) at=$&tk
+meas tran dump_source find v(xdut.dump) at=$&ts
+meas tran dump_sink find v(xdut.dump) at=$&tk
+meas tran vcm_sink find v(vcm) at=$&tk
 
 if failed = 0
   let fullscale = (source_current + sink_current)/2
@@ -113,8 +139,13 @@ if failed = 0
   let ifs0_na = 1e9*fullscale[0]
   let ifs31_na = 1e9*fullscale[31]
   let src_snk_mismatch_pct = 100*(source_current[16] - sink_current[16])/middle
-  let idd16_na = 1e9*idd16
+  let idd16_na = 1e9*(idd_source + idd_sink)/2
   let vcm16_mv = 1000*vcm16
+  let cascode_min_mv = 1000*min(tail_source - node_source, node_sink - tail_sink)
+  let mirror_source_mv = 1000*(vdd_source - tail_source)
+  let mirror_sink_mv = 1000*tail_sink
+  let mirror_min_mv = min(mirror_source_mv, mirror_sink_mv)
+  let dump_offset_mv = 1000*max(abs(dump_source - vcm16), abs(dump_sink - vcm_sink))
   echo "trim_range_pct = $&trim_range_pct"
   echo "step_max_pct = $&step_max_pct"
   echo "step_min_pct = $&step_min_pct"

@@ -2,6 +2,12 @@ reference start-up after a supply ramp and after an enable edge
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/interface.spice
 
+* the dac's start-up boost and cascode kicks switch at times no source marks, and a 100 ns time step
+* across one of their edges stopped the run (time step too small), so a pacing source puts a breakpoint
+* every 10 ns through the whole run
+vpace pace 0 pulse(0 1 0 10n 10n 10n 30n 5000)
+rpace pace 0 1meg
+
 * supply ramp, en tied high through a buffer
 vramp vdd_a 0 pwl(0 0 10u {vdd})
 xbuf_a en_a vdd_a vdd_a 0 pin_buffer

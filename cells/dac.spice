@@ -9,7 +9,7 @@ xenable_bn en_local enable_n vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p 
 
 * power-down pulls
 xoff_idac idac en vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u $ long, its leak into idac scales every current
-xoff_ngate ngate enable_n vss vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xoff_ngate ngate enable_n vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u $ short, at 1u long it leaked 2.8 nA of the sink diode current at 70 C
 xoff_pgate pgate en vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
 * start-up boost
@@ -29,6 +29,9 @@ xboost_p1 boost_stack arm_n vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.1p ad=0
 xboost_p2 boost_raw timer boost_stack vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xboost_n1 boost_raw arm_n vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xboost_n2 boost_raw timer vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+* with only its wire on boost_raw the nor switched inside one time step when the timer restarted,
+* and the simulator's newton steps diverged; the capacitor keeps that edge some 10 ns long
+xboost_cap boost_raw vss cap_cmim w=3.5u l=3.5u
 xboost_np boost_n boost_raw vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xboost_nn boost_n boost_raw vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xboost_p boost boost_n vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
