@@ -3,8 +3,11 @@ RTL := rtl/riclock_logic.sv rtl/riclock_cosim.sv
 LOGIC := $(BUILD)/rtl/riclock_cosim.vvp
 LOGIC_TEST := $(BUILD)/rtl/logic_test.vvp
 CONFIG := signoff/riclock.toml
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := $(BUILD)/layout/integrator.gds
 
-.PHONY: all rtl check demo study signoff clean
+.PHONY: all rtl check layout picture demo study signoff clean
 
 all: rtl
 
@@ -17,6 +20,15 @@ $(LOGIC): $(RTL)
 $(LOGIC_TEST): rtl/riclock_logic.sv tests/logic_test.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $^
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/integrator.tcl layout/extblock.py
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator.tcl
+	$(PYTHON_EXE) layout/extblock.py $@
+
+picture: $(LAYOUT)
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT) doc/integrator_layout.png
 
 check: rtl $(LOGIC_TEST)
 	vvp -n $(LOGIC_TEST)
