@@ -99,35 +99,4 @@ xdi4p clear_n en vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1 as=0.204p ad=0.204p ps=
 xdi5n clear clear_n vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xdi5p clear clear_n vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* wiring
-* plate_b is the bottom plate, with its own area term to the substrate
-xcw1 in vss cparasitic c=10f
-xcw2 vout vss cparasitic c=10f
-xcw3 plate_a vss cparasitic c=10f
-xcw4 plate_b vss cparasitic c=40f
-xcw5 park_a vss cparasitic c=5f
-xcw6 park_b vss cparasitic c=15f
-xwire_direct direct vss cparasitic c=2f
-xwire_direct_n direct_n vss cparasitic c=2f
-xwire_cross cross vss cparasitic c=2f
-xwire_cross_n cross_n vss cparasitic c=2f
-xwire_window_n window_n vss cparasitic c=2f
-xwire_window window vss cparasitic c=2f
-xwire_park park vss cparasitic c=2f
-xwire_park_n park_n vss cparasitic c=2f
-xwire_clear clear vss cparasitic c=2f
-xwire_clear_n clear_n vss cparasitic c=2f
-xwire_enable_n enable_n vss cparasitic c=2f
-xwire_phi_n phi_n vss cparasitic c=2f
-xwire_direct_gate direct_gate vss cparasitic c=2f
-xwire_direct_1 direct_1 vss cparasitic c=1f
-xwire_direct_2 direct_2 vss cparasitic c=1f
-xwire_cross_gate cross_gate vss cparasitic c=2f
-xwire_cross_1 cross_1 vss cparasitic c=1f
-xwire_cross_2 cross_2 vss cparasitic c=1f
-xwire_window_1 window_1 vss cparasitic c=1f
-xwire_park_1 park_1 vss cparasitic c=1f
-xwire_park_2 park_2 vss cparasitic c=1f
-xwire_clear_1 clear_1 vss cparasitic c=1f
-
 .ends

@@ -49,12 +49,4 @@ xmoff2 stage en vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.1p ad=0.1p ps=1.28u
 xmoff3 first en vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xmoff4 out enable_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
-* wiring
-xcw1 stage vss cparasitic c=5f
-xcw2 out vss cparasitic c=5f
-xcw3 first vss cparasitic c=3f
-xcw4 tail vss cparasitic c=3f
-xwire_zero zero vss cparasitic c=2f
-xwire_enable_n enable_n vss cparasitic c=2f
-
 .ends
