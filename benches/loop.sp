@@ -2,6 +2,7 @@ loop gain of the integrator, both swap positions and parking, four test cells
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/interface.spice
+.include cells/comparator.spice
 
 vsupply vdd 0 {vdd}
 vcommon vcm 0 0.55
