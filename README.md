@@ -15,7 +15,7 @@ admittance at 10 kHz as signed counts.
 
 All figures are from schematic simulation (junction areas and estimated wire loads, no extraction) in
 the CI run of `.ci/run` on a clean clone of the commit that put in the clock corners, unless a row
-names a `signoff sim` bench run. No layout exists yet. signoff/pending lists every row that is not met,
+names a `signoff sim` bench run. They predate the integrator's layout. signoff/pending lists every row that is not met,
 with its reason.
 
 | Row | Limit | tt | slow | fast | Status |
@@ -90,9 +90,34 @@ conv runs at three corners. Run to the end, these come to about 40,000 cycles, e
 from 0.65 s a cycle, against 3. The command benches' minutes (conv 90, trim 60, study 60) allow for a
 shared machine and the slower corners.
 
+## Layout
+
+The integrator is drawn together with its OTA by layout/integrator.tcl in Magic, from the kit's device
+generators (`make layout` writes build/layout/integrator.gds). All transistors sit in one row under a
+channel of metal3 tracks, and the three cap_cmim and the nulling resistor sit above the channel. The
+input pair is interdigitated as ABBAABBA, so both halves share one centroid along the row. The four
+plate-swap switches are mirrored about the axis of the integrating capacitor, and the parking
+capacitor is placed beside it. Magic writes no EXTBlock around the rppd bars, so layout/extblock.py
+adds it to the GDS.
+
+![integrator layout](doc/integrator_layout.png)
+
+signoff/integrator.toml signs the block off alone, on the loop bench with the extracted netlist. DRC
+finds no error, LVS matches 97 devices and 11 ports, the block covers 15,264 um2 and its wiring adds
+684 fF.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| drawn_integrator_pm (deg) | 60 | 75.7 | 75.0 | 72.8 | met |
+
+The whole-circuit benches of signoff/riclock.toml still simulate the integrator's schematic, which no
+longer carries estimated wire loads.
+
 ## Use
 
     make check    # logic test, trim and measurement tests
+    make layout   # the integrator's GDS, which signoff/integrator.toml reads
+    make picture  # doc/integrator_layout.png from that GDS
     make demo     # the lumped cell at typical on transistors, code 16, counts and admittance
     make study    # virtual ground and overload studies at the slow corner, after a trim
 
