@@ -113,9 +113,9 @@ set row {
 
 # capacitors, each centred over its slot unless a neighbour is in the way
 set capacitors {
-    {integrating 51.6 plate_a plate_b}
-    {parking 25.8 park_a park_b}
-    {miller 12 zero vout}
+    {integrating 51.6}
+    {parking 25.8}
+    {miller 12}
 }
 
 # channel tracks are shared by nets that do not overlap, the first named nearest the devices
@@ -180,7 +180,7 @@ foreach item $row {
             lassign $landing net offset end
             lappend landings [list $net [expr {$cursor + $offset}] $end $name]
         }
-        dict set slots $name [expr {$cursor + $width / 2.0}]
+        dict set slots $name [list $cursor $width]
         set cursor [expr {$cursor + $width + $device_gap}]
         continue
     }
@@ -339,15 +339,17 @@ foreach pin $pins {
 
 # capacitors
 set cap_base [expr {$channel_top + 2.6}]
-set cap_right -1e9
 set cap_cells [dict create]
 foreach capacitor $capacitors {
-    lassign $capacitor name side top_net bottom_net
+    lassign $capacitor name side
+    # the generator stops at 30 um a side, the kit's MIM.g at 5625 um2
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $side l $side wmax 60 lmax 60]
     set half [expr {$side / 2.0 + 0.6}]
-    set x [dict get $slots $name]
+    lassign [dict get $slots $name] left width
+    set x [expr {$left + $width / 2.0}]
     if {$name eq "miller"} {
-        set x [expr {$x - 4.2 + 10.5}]
+        # clear of the resistor, which lands in the same slot
+        set x [expr {$left + 10.5}]
     }
     set y [expr {$cap_base + $half}]
     getcell $cell child 0 0 parent [grid $x] [grid $y]
@@ -371,7 +373,7 @@ if {$x_mil + $side_mil / 2.0 + 0.6 + 2.0 > $x_int - $side_int / 2.0 - 0.6} {
 
 # landings from above: a capacitor's bottom plate by metal5, its top plate by a topmetal1 tab and metal5,
 # the resistor by metal4
-set resistor_x [expr {[dict get $slots miller] - 4.2 + 0.6 + 1.47}]
+set resistor_x [expr {[lindex [dict get $slots miller] 0] + 0.6 + 1.47}]
 set resistor_y [expr {$cap_base + 26.5}]
 foreach landing $landings {
     lassign $landing net x end name
