@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := $(BUILD)/layout/integrator.gds
 
-.PHONY: all rtl check layout picture demo study signoff clean
+.PHONY: all rtl check layout picture demo study crossings mismatch signoff clean
 
 all: rtl
 
@@ -40,6 +40,26 @@ demo: rtl
 
 study: rtl
 	signoff sim $(CONFIG) study --corner slow
+
+CROSSINGS := signoff/extra/crossings.toml
+CROSSING_CORNERS := slow fast_low slow_passives_fast fast_passives_slow
+CROSSING_BENCHES := comparator dac loop startup sleep
+
+crossings: rtl layout
+	mkdir -p $(BUILD)/crossings
+	for corner in $(CROSSING_CORNERS); do \
+	    for bench in $(CROSSING_BENCHES); do \
+	        signoff sim $(CROSSINGS) $$bench --corner $$corner --out $(BUILD)/crossings/$$bench-$$corner \
+	            > $(BUILD)/crossings/$$bench-$$corner.log 2>&1 || true; \
+	    done; \
+	done
+	grep -h '^row' $(BUILD)/crossings/*.log > $(BUILD)/crossings/rows.txt
+
+mismatch: rtl layout
+	mkdir -p $(BUILD)/mismatch
+	signoff sim signoff/extra/mismatch.toml dac --corner tt --out $(BUILD)/mismatch/dac > $(BUILD)/mismatch/dac.log 2>&1
+	signoff sim signoff/extra/mismatch.toml trim --corner tt --out $(BUILD)/mismatch/trim > $(BUILD)/mismatch/trim.log 2>&1
+	grep -h '^row' $(BUILD)/mismatch/*.log
 
 signoff: rtl
 	signoff run $(CONFIG)

@@ -41,8 +41,9 @@ xmsu1 pull_a enable_n vdd vdd sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=
 xmsu2 pull_b pull_b pull_a vdd sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmsu3 kick vcm pull_b vdd sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmsd kick bias_n vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* long l, so its leakage at hot fast does not bias the core
-xmst bias_p kick vss vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* short and narrow, because lv nmos leaks more with length: at 2u it put 3.4 nA into the pmos diode
+* at the fast corner and 70 C
+xmst bias_p kick vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
 * power-down
 * minimum length nmos and longer pmos leak least when off

@@ -31,8 +31,14 @@ Start-up leakage
 ----------------
 
 At the fast corner and 70 C a 0.5 um by 0.5 um start-up device leaked enough to add 10% to the core
-current. It was lengthened to 2 um. The currents at that corner still rise 8 to 10% against 27 C, and
-the cause is not yet found.
+current. It was lengthened to 2 um, which left the currents at that corner 8 to 10% above their
+values at 27 C. Operating points of the dac bench's circuit on the fast process at 27 and 70 C (a
+one-off deck, schematic) then gave the causes. The 2 um start-up device leaked 4.0 nA into the pmos
+diode at 70 C, because an off lv nmos leaks more when it is longer. The core current rose 3.5%, and
+the weak-inversion idac copy rose 2% more than the core. In the dac, the power-down switch of the sink
+diode (0.15 um by 1 um) took 2.8 nA of the 50 nA sink diode current at 70 C. Both switches are now
+0.15 um by 0.13 um, and the redesigned core and copy (see the entry on the untrimmed spread) leave the
+full scale at code 16 1.0% lower at 70 C than at 27 C on the fast process.
 
 Swap switches at the slow corner
 --------------------------------
@@ -172,3 +178,41 @@ With trap integration the same N = 1 reading at code 16 read 58 counts against 6
 saved waveforms showed a point-to-point alternation of a few microvolts on the clock and latch nodes.
 The conversion decks use gear with reltol 1e-3 and xtrtol 7, which read 62 as gear with the default
 truncation tolerance did, with half its time points.
+
+DAC bench at the slow corner
+----------------------------
+
+The dac bench swept the 32 codes in a dc analysis, which found no operating point at the slow corner
+(1.08 V, 0 C). Gmin and source stepping failed, and the transient operating point that ngspice falls
+back to ended with the dac mirrors still dead (vcm at 0.39 V, idac at 0.98 V), while the startup
+bench woke the same circuit in 20 us. Node sets at the typical operating point and more iterations did
+not help. The bench now wakes the circuit as in use and steps the codes in one transient, 160 us a
+code, sourcing in the first half and sinking in the second, and averages the last 30% of each half.
+At typical it agrees with the dc sweep within 0.01% (39.4272 against 39.4275 nA at code 16, trim
+range 26.1046 against 26.1019%, dac bench, schematic).
+
+Start-up logic and the time step
+--------------------------------
+
+In the transient dac bench, runs stopped with time step too small at the end of the start-up boost
+or when a cascode kick restarted the boost timer, at steps of 43 ns to 1 us. Traced per Newton
+iteration, the NOR output boost_raw went from 0 to 2.7 V, the timer latch node to 21 V, and the whole
+solution to NaN by iteration 164, because the NOR and the timer latch, which regenerates, switched
+inside one step. A 250 ns step limit still left one stop in 18 runs. boost_raw now carries a
+3.5 um by 3.5 um cap_cmim, and the dac and startup benches carry a pacing source that puts a
+breakpoint every 10 ns through the wake, so no step spans these edges. The whole-circuit clock got
+flat corners after each rising edge for the same reason. The 18 dac runs (three corners, five samples
+each) and the three startup runs then ran to the end.
+
+Untrimmed full-scale spread
+---------------------------
+
+The first reference and dac gave an untrimmed full scale at code 16 with a mismatch sigma of 6.4% at
+typical, against 2.5% allowed. Mismatch was switched on for one group of devices at a time, 16 draws
+each (dc operating points, typical, schematic): the core pair gave 4.0%, the pmos mirror of the core
+3.2%, the weak-inversion idac copy 3.2%, the sink mirror 1.0%, the source mirror 0.5% and the trimmed
+master 0.2%. The core pair is now k = 4 with 8 um long devices (400 um2 between the two) and a
+210 kohm rsil, its pmos mirror strongly inverted in 1 um by 20 um units, and the idac copy a pmos unit
+into a long nmos mirror. With 20 draws the pair gives 0.9%, the pmos mirror 0.5%, the copy 1.3% and
+all devices together 2.0%.
+
