@@ -182,63 +182,4 @@ xhold_sink hold_p ngate vss vss sg13_lv_nmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p
 xhold_up vdd hold_n dump vss sg13_lv_nmos w=4u l=2u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four replicas, 40 nA quiescent
 xhold_down vss hold_p dump dump sg13_lv_pmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ own well
 
-* estimated wire loads
-xwire_idac idac vss cparasitic c=20f
-xwire_mgate mgate vss cparasitic c=20f
-xwire_master master_sum vss cparasitic c=10f
-xwire_ngate ngate vss cparasitic c=5f
-xwire_pgate pgate vss cparasitic c=5f
-xwire_ncasc ncasc vss cparasitic c=3f
-xwire_pcasc pcasc vss cparasitic c=3f
-xwire_source source vss cparasitic c=2f
-xwire_sink sink vss cparasitic c=2f
-xwire_dump dump vss cparasitic c=3f
-xwire_out out vss cparasitic c=5f
-xwire_hold_n hold_n vss cparasitic c=2f
-xwire_hold_p hold_p vss cparasitic c=2f
-xwire_boost_raw boost_raw vss cparasitic c=2f
-xwire_boost_n boost_n vss cparasitic c=2f
-xwire_boost boost vss cparasitic c=2f
-xwire_arm_n arm_n vss cparasitic c=2f
-xwire_en_local en_local vss cparasitic c=2f
-xwire_timer_drain timer_drain vss cparasitic c=2f
-xwire_timer_latch timer_latch vss cparasitic c=2f
-xwire_kicking kicking vss cparasitic c=2f
-xwire_kick_p_n kick_p_n vss cparasitic c=2f
-xwire_kick_p kick_p vss cparasitic c=2f
-xwire_kick_n kick_n vss cparasitic c=2f
-xwire_follow_o follow_o vss cparasitic c=2f
-xwire_follow_m follow_m vss cparasitic c=2f
-xwire_follow_vdd follow_vdd vss cparasitic c=2f
-xwire_follow_tail follow_tail vss cparasitic c=2f
-xwire_tie_rc tie_rc vss cparasitic c=2f
-xwire_enable_n enable_n vss cparasitic c=2f
-xwire_arm_stack arm_stack vss cparasitic c=1f
-xwire_boost_stack boost_stack vss cparasitic c=1f
-xwire_timer timer vss cparasitic c=2f
-xwire_kicking_stack kicking_stack vss cparasitic c=1f
-xwire_follow_source follow_source vss cparasitic c=1f
-xwire_follow_bottom follow_bottom vss cparasitic c=1f
-xwire_kick_p_stack kick_p_stack vss cparasitic c=1f
-xwire_kick_n_src kick_n_src vss cparasitic c=1f
-xwire_bit0_n bit0_n vss cparasitic c=2f
-xwire_bit1_n bit1_n vss cparasitic c=2f
-xwire_bit2_n bit2_n vss cparasitic c=2f
-xwire_middle_n middle_n vss cparasitic c=2f
-xwire_low_stack low_stack vss cparasitic c=1f
-xwire_low_n low_n vss cparasitic c=2f
-xwire_low low vss cparasitic c=2f
-xwire_high_n high_n vss cparasitic c=2f
-xwire_high_stack high_stack vss cparasitic c=1f
-xwire_high high vss cparasitic c=2f
-xwire_gate_bit0 gate_bit0 vss cparasitic c=2f
-xwire_gate_bit1 gate_bit1 vss cparasitic c=2f
-xwire_gate_bit2 gate_bit2 vss cparasitic c=2f
-xwire_gate_low gate_low vss cparasitic c=2f
-xwire_gate_middle gate_middle vss cparasitic c=2f
-xwire_gate_high gate_high vss cparasitic c=2f
-xwire_sink_tail sink_tail vss cparasitic c=1f
-xwire_feed_tail feed_tail vss cparasitic c=1f
-xwire_source_tail source_tail vss cparasitic c=1f
-
 .ends
