@@ -3,8 +3,9 @@ RTL := rtl/riclock_logic.sv rtl/riclock_cosim.sv
 LOGIC := $(BUILD)/rtl/riclock_cosim.vvp
 LOGIC_TEST := $(BUILD)/rtl/logic_test.vvp
 CONFIG := signoff/riclock.toml
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl check demo study signoff clean
+.PHONY: all rtl layout check demo study signoff clean
 
 all: rtl
 
@@ -13,6 +14,9 @@ rtl: $(LOGIC)
 $(LOGIC): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $(RTL)
+
+layout:
+	$(MAGIC) layout/dac.tcl < /dev/null
 
 $(LOGIC_TEST): rtl/riclock_logic.sv tests/logic_test.sv
 	mkdir -p $(dir $@)
