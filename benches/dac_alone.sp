@@ -4,9 +4,10 @@ drawn dac alone, full-scale current over all 32 trim codes, fed by the reference
 .include benches/interface.spice
 .include cells/reference.spice
 
-* the extracted dac, with its master array as separate units, left single sweep points unconverged
-* at the default 50 iterations, so the dc sweep gets 100
-.option itl2=100
+* the extracted dac, with its master array as separate units and its damping resistor as a chain of bars,
+* left sweep points unconverged or stopped the sweep at a singular resistor node, so the sweep gets 100
+* iterations a point and every node a 1e13 ohm shunt (0.1 pA at the supply, which moved step_max_pct by 0.001)
+.option itl2=100 rshunt=1e13
 
 vsupply vdd 0 {vdd}
 vmeter vdd vdd_dac 0
