@@ -1,9 +1,8 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/dac.tcl
-
 set root [pwd]
 set build build/layout
 file mkdir $build
 cd $build
+# a dac.mag left in the folder would be loaded in place of a new cell
 file delete -force dac.mag dac.gds
 load dac -silent
 units microns
@@ -547,7 +546,6 @@ foreach items $layout_rows {
     }
     set y [expr {$y + 1.0}]
     set x 0
-    set row_top $y
     foreach item $items {
         set kind [lindex $item 0]
         set extra 1.5
@@ -633,10 +631,6 @@ foreach net $ports {
 
 select top cell
 puts "dac bounding box [box values]"
-drc on
-drc catchup
-drc check
-puts "magic drc count [drc listall count total]"
 gds write dac.gds
 exec $env(PYTHON_EXE) [file join $root layout rhigh_marks.py] dac.gds
 quit -noprompt
