@@ -4,8 +4,9 @@ LOGIC := $(BUILD)/rtl/riclock_cosim.vvp
 LOGIC_TEST := $(BUILD)/rtl/logic_test.vvp
 CONFIG := signoff/riclock.toml
 PYTHON_EXE ?= python3
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT := $(BUILD)/layout/integrator.gds
+export PYTHON_EXE
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := $(BUILD)/layout/integrator.gds $(BUILD)/layout/dac.gds
 
 .PHONY: all rtl check layout picture demo study crossings mismatch signoff clean
 
@@ -23,12 +24,16 @@ $(LOGIC_TEST): rtl/riclock_logic.sv tests/logic_test.sv
 
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/integrator.tcl layout/extblock.py
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator.tcl
+$(BUILD)/layout/integrator.gds: layout/integrator.tcl layout/extblock.py
+	$(MAGIC) layout/integrator.tcl
 	$(PYTHON_EXE) layout/extblock.py $@
 
+$(BUILD)/layout/dac.gds: layout/dac.tcl layout/rhigh_marks.py
+	$(MAGIC) layout/dac.tcl < /dev/null
+
 picture: $(LAYOUT)
-	$(PYTHON_EXE) layout/picture.py $(LAYOUT) doc/integrator_layout.png
+	$(PYTHON_EXE) layout/picture.py $(BUILD)/layout/integrator.gds doc/integrator_layout.png
+	$(PYTHON_EXE) layout/picture.py $(BUILD)/layout/dac.gds doc/dac_layout.png
 
 check: rtl $(LOGIC_TEST)
 	vvp -n $(LOGIC_TEST)

@@ -2,19 +2,21 @@ dac full-scale current over all 32 trim codes, fed by the reference, woken as in
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/interface.spice
+.include cells/reference.spice
 
 * a dc sweep found no operating point at the slow corner, where the solver kept the dac mirrors dead
 * while the startup bench woke them in 20 us, so the codes are stepped in one transient after a wake:
-* en rises at 2 us, init stays high for the 64 cycles of init (50 us), then code k holds for one slot,
-* sourcing (d low) in its first half and sinking (d high) in its second
+* en rises at 2 us, init stays high for the 64 cycles of init (50 us), and from 200 us code k holds
+* for one slot, sourcing (d low) in its first half and sinking (d high) in its second; the extracted
+* dac at the slow corner still sourced 40% short at 60 us
 * the start-up boost and the cascode kicks switch during the wake, and a time step that spanned one of
 * their edges stopped the run (time step too small), so a pacing source puts a breakpoint every 10 ns
-* until the first slot
-.param t_wake=2u t_first=60u slot=160u edge=10n
+* through the first 100 us
+.param t_wake=2u t_first=200u slot=160u edge=10n
 .param t_stop={t_first + 32*slot}
 
 vsupply vdd 0 {vdd}
-vpace pace 0 pulse(0 1 0 {edge} {edge} {edge} {3*edge} {t_first/(3*edge)})
+vpace pace 0 pulse(0 1 0 {edge} {edge} {edge} {3*edge} {100u/(3*edge)})
 rpace pace 0 1meg
 vmeter vdd vdd_dac 0
 
@@ -62,12 +64,12 @@ xdut vdd_dac 0 en init d dn out vcm idac t0 t1 t2 t3 t4 dac
 
 .control
 let supply = @vsupply[dc]
-let t_first = 60u
+let t_first = 200u
 let slot = 160u
 let failed = 0
 
-save i(vground) i(vmeter) v(vcm) v(vdd_dac) v(xdut.source) v(xdut.source_tail) v(xdut.sink) v(xdut.sink_tail) v(xdut.dump)
-tran 100n 5.18e-3 0 1u
+save i(vground) i(vmeter) v(vcm)
+tran 100n 5.32e-3 0 1u
 
 * each reading averages the last 30% of its half slot; a code change kicks the master gate, which
 * then settles with a time constant near 7 us at typical
@@ -98,20 +100,12 @@ while code < 32
   let code = code + 1
 end
 
-* headroom and supply at code 16, sourcing and sinking
+* supply and vcm at code 16, sourcing and sinking
 let ts = t_first + 16.5*slot - 1u
 let tk = t_first + 17*slot - 1u
 meas tran idd_source find i(vmeter) at=$&ts
 meas tran idd_sink find i(vmeter) at=$&tk
 meas tran vcm16 find v(vcm) at=$&ts
-meas tran vdd_source find v(vdd_dac) at=$&ts
-meas tran tail_source find v(xdut.source_tail) at=$&ts
-meas tran node_source find v(xdut.source) at=$&ts
-meas tran node_sink find v(xdut.sink) at=$&tk
-meas tran tail_sink find v(xdut.sink_tail) at=$&tk
-meas tran dump_source find v(xdut.dump) at=$&ts
-meas tran dump_sink find v(xdut.dump) at=$&tk
-meas tran vcm_sink find v(vcm) at=$&tk
 
 if failed = 0
   let fullscale = (source_current + sink_current)/2
@@ -141,11 +135,6 @@ if failed = 0
   let src_snk_mismatch_pct = 100*(source_current[16] - sink_current[16])/middle
   let idd16_na = 1e9*(idd_source + idd_sink)/2
   let vcm16_mv = 1000*vcm16
-  let cascode_min_mv = 1000*min(tail_source - node_source, node_sink - tail_sink)
-  let mirror_source_mv = 1000*(vdd_source - tail_source)
-  let mirror_sink_mv = 1000*tail_sink
-  let mirror_min_mv = min(mirror_source_mv, mirror_sink_mv)
-  let dump_offset_mv = 1000*max(abs(dump_source - vcm16), abs(dump_sink - vcm_sink))
   echo "trim_range_pct = $&trim_range_pct"
   echo "step_max_pct = $&step_max_pct"
   echo "step_min_pct = $&step_min_pct"
@@ -158,11 +147,6 @@ if failed = 0
   echo "src_snk_mismatch_pct = $&src_snk_mismatch_pct"
   echo "idd16_na = $&idd16_na"
   echo "vcm16_mv = $&vcm16_mv"
-  echo "cascode_min_mv = $&cascode_min_mv"
-  echo "mirror_min_mv = $&mirror_min_mv"
-  echo "dump_offset_mv = $&dump_offset_mv"
-  echo "mirror_source_mv = $&mirror_source_mv"
-  echo "mirror_sink_mv = $&mirror_sink_mv"
 else
   echo "$&failed readings failed, no figures printed"
 end

@@ -93,11 +93,24 @@ supply, 1.2 V to the corner                  open           open           not y
 mismatch drift after the trim                in the row     in the row     the row is judged on the same draw
 ============================================ ============== ============== ===================================
 
-At the typical corner the five samples trimmed to codes 15 to 23 and read 0.44% to 1.57% from 40 nA
-(trim bench, schematic). By the law, the untrimmed currents at code 16 and 27 C, about 34.6 nA on
-the slow process (startup bench) and 51.7 nA on the fast process (dac bench), both schematic, move the
-nominal code to about 25 and 3. The fast corner's full scale rises about 10% from 27 to 70 C (startup
-bench, schematic), which alone exceeds the 3% budget and is not yet explained, so the budget does not
-close at the fast corner. The CI run confirms it: the trimmed full scale read 9.6% to 17.2% high at
-the fast corner and 3.6% to 8.4% low at the slow corner (trim bench, schematic, signoff/pending). A mismatch spread of
-8.7% at typical would also push some fast dies below code 0.
+Untrimmed spread
+----------------
+
+The trim reaches 27.6% below and 25.9% above the current at code 16, so the untrimmed current at
+code 16 must lie between 31.8 and 55.2 nA for 40 nA to be reachable. The trim is taken at 27 C and
+1.2 V, so only the process and the draw of the die spread that current, and the supply and
+temperature of the corner enter the trimmed budget above instead.
+
+=============================== ============ =============================================================
+Term                            Value        Source
+=============================== ============ =============================================================
+typical process, code 16        41.4 nA      dac bench, tt, extracted dac
+slow process, 27 C, 1.2 V       35.9 nA      first trim reading of the conv bench at the slow corner
+fast process, 27 C, 1.2 V       48.9 nA      first trim reading of the conv bench at the fast corner
+mismatch, one sigma             2.0%         20 draws at typical (doc/failures.rst)
+=============================== ============ =============================================================
+
+The process spread is -13.1% and +18.1%, and its geometric centre (41.9 nA) lies within 0.1% of the
+centre of the reach. With three sigma of mismatch, a slow die at 33.8 nA stays 5.6% above the bottom of
+the reach plus half a step at code 31, and a fast die at 51.8 nA stays 5.3% below its top less half a
+step at code 0. The two trim readings above were taken with the dac's schematic, before its layout.

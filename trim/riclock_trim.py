@@ -178,6 +178,7 @@ class Pipe:
         self.lines = queue.Queue()
         threading.Thread(target=self.read, daemon=True).start()
         self.steps = 0
+        self.ended = False
 
     def read(self):
         for line in self.process.stdout:
@@ -198,6 +199,10 @@ class Pipe:
         while len(output) < MAX_STEP_LINES:
             line = self.lines.get()
             if line is None:
+                # put the end back, so that a later step, such as the one that close sends while the
+                # process is still exiting, ends too instead of waiting for ever
+                self.lines.put(None)
+                self.ended = True
                 found = ERROR.search("".join(output))
                 reason = f" ({found.group(0).strip()})" if found else ""
                 raise TrimError(f"{self.log.name}: ngspice ended during step {self.steps}{reason}")
@@ -217,7 +222,7 @@ class Pipe:
 
     @property
     def running(self):
-        return self.process.poll() is None
+        return not self.ended and self.process.poll() is None
 
     def kill(self):
         if self.running:

@@ -92,32 +92,48 @@ shared machine and the slower corners.
 
 ## Layout
 
-The integrator is drawn together with its OTA by layout/integrator.tcl in Magic, from the kit's device
-generators (`make layout` writes build/layout/integrator.gds). All transistors sit in one row under a
-channel of metal3 tracks, and the three cap_cmim and the nulling resistor sit above the channel. The
-input pair is interdigitated as ABBAABBA, so both halves share one centroid along the row. The four
-plate-swap switches are mirrored about the axis of the integrating capacitor, and the parking
-capacitor is placed beside it. Magic writes no EXTBlock around the rppd bars, so layout/extblock.py
-adds it to the GDS.
+The integrator and the DAC are drawn in Magic from the kit's device generators, one Tcl script each
+(`make layout` writes build/layout/integrator.gds and build/layout/dac.gds). signoff/integrator.toml
+and signoff/dac.toml sign each block off alone on its extracted netlist, and signoff/riclock.toml
+simulates both extracted netlists in every whole-circuit bench. The reference and the comparator are
+not drawn and keep their estimated wire loads.
+
+The integrator's transistors sit in one row under a channel of metal3 tracks, and the three cap_cmim
+and the nulling resistor sit above the channel. The OTA input pair is interdigitated as ABBAABBA, so
+both halves share one centroid along the row. The four plate-swap switches are mirrored about the axis
+of the integrating capacitor, and the parking capacitor is placed beside it. Magic writes no EXTBlock
+around the rppd bars, so layout/extblock.py adds it to the GDS.
 
 ![integrator layout](doc/integrator_layout.png)
 
-signoff/integrator.toml signs the block off alone, on the loop bench with the extracted netlist. DRC
-finds no error, LVS matches 97 devices and 11 ports, the block covers 15,264 um2 and its wiring adds
-684 fF.
+The DAC's trimmed master mirror is an array of 5 columns by 27 rows of 1 um by 25 um units with a
+dummy at each end of every column. Every element is placed in pairs about the array's centre, so all
+element centroids coincide, and bit 0 is the centre unit. The DAC pair (the sink and feed mirrors
+with their diode) is a common-centroid column of 0.5 um by 40 um units, dummy, ABCCBA ABCCBA, dummy,
+and the source mirror is drawn the same way. Magic writes neither EXTBlock nor nSD on the rhigh bars,
+so layout/rhigh_marks.py adds them.
+
+![dac layout](doc/dac_layout.png)
+
+| Block | DRC errors | LVS | Area (um2) | Wiring (fF) |
+|---|---|---|---|---|
+| integrator with OTA | 0 | 97 devices, 11 ports match | 15,264 | 684 |
+| dac | 0 | match | 41,339 | 4,282 |
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | drawn_integrator_pm (deg) | 60 | 75.7 | 75.0 | 72.8 | met |
+| drawn_dac_step (%, worst of 5 samples, judged at tt) | 2 | 1.83 | | | met |
 
-The whole-circuit benches of signoff/riclock.toml still simulate the integrator's schematic, which no
-longer carries estimated wire loads.
+These figures are from `signoff run` on each block's configuration, extracted. The DAC is larger than
+the plan's 0.03 mm2 for all analog blocks, because every net has its own track in every channel and
+every device its own guard ring.
 
 ## Use
 
     make check    # logic test, trim and measurement tests
-    make layout   # the integrator's GDS, which signoff/integrator.toml reads
-    make picture  # doc/integrator_layout.png from that GDS
+    make layout   # the GDS of the integrator and the dac, which the configurations read
+    make picture  # doc/integrator_layout.png and doc/dac_layout.png from those GDS
     make demo     # the lumped cell at typical on transistors, code 16, counts and admittance
     make study    # virtual ground and overload studies at the slow corner, after a trim
 
