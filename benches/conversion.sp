@@ -18,18 +18,10 @@ vdigital vdd_digital 0 {vdd}
 * after a period starts; the corners from half swing up restart the time step small where the clock
 * buffer switches and the comparator decides, because newton on a latch that flips within one long step
 * can run away to nan, and ngspice then retries every shorter step from that nan
-* the flat corners after the rising edge hold the step short through the comparator's decision, which
-* takes up to some 60 ns at the slow corner, and keep it near 100 ns elsewhere, where the dac's start-up
-* logic switches at times no source marks
-vclock clock_src 0 pwl(0 0 {period/8} 0 {period/4} 0
+vclock clock_src 0 pwl(0 0 {period/4} 0
 + {period/4 + 0.5*edge} {0.5*vdd} {period/4 + 0.6*edge} {0.6*vdd} {period/4 + 0.7*edge} {0.7*vdd}
 + {period/4 + 0.8*edge} {0.8*vdd} {period/4 + 0.9*edge} {0.9*vdd} {period/4 + edge} {vdd}
-+ {period/4 + edge + 2n} {vdd} {period/4 + edge + 4n} {vdd} {period/4 + edge + 7n} {vdd}
-+ {period/4 + edge + 11n} {vdd} {period/4 + edge + 17n} {vdd} {period/4 + edge + 26n} {vdd}
-+ {period/4 + edge + 40n} {vdd} {period/4 + edge + 60n} {vdd} {period/4 + edge + 100n} {vdd}
-+ {period/4 + edge + 200n} {vdd} {period/4 + edge + 300n} {vdd}
-+ {3*period/4} {vdd} {3*period/4 + edge/2} {vdd/2} {3*period/4 + edge} 0
-+ {3*period/4 + edge + 100n} 0 {period} 0) r=0 td={t_wake + period/4}
++ {3*period/4} {vdd} {3*period/4 + edge/2} {vdd/2} {3*period/4 + edge} 0 {period} 0) r=0 td={t_wake + period/4}
 rclock clock_src clock_pad 1k
 xclock_buffer clk clock_pad vdd_digital 0 clock_buffer
 

@@ -200,9 +200,14 @@ iteration, the NOR output boost_raw went from 0 to 2.7 V, the timer latch node t
 solution to NaN by iteration 164, because the NOR and the timer latch, which regenerates, switched
 inside one step. A 250 ns step limit still left one stop in 18 runs. boost_raw now carries a
 3.5 um by 3.5 um cap_cmim, and the dac and startup benches carry a pacing source that puts a
-breakpoint every 10 ns through the wake, so no step spans these edges. The whole-circuit clock got
-flat corners after each rising edge for the same reason. The 18 dac runs (three corners, five samples
-each) and the three startup runs then ran to the end.
+breakpoint every 10 ns through the wake, so no step spans these edges. The 18 dac runs (three
+corners, five samples each) and the three startup runs then ran to the end.
+
+The whole-circuit clock was given flat corners at 2 to 300 ns after each rising edge, to hold the
+step short through the comparator's decision as well. The trim at the slow corner then took 157 time
+points a cycle against 105, and the resistor deck of conv at the slow corner still stopped with time
+step too small at 857 us, 2.1 ns after a rising edge began, where the clock buffer switches (schematic
+dac). The corners were removed again.
 
 Untrimmed full-scale spread
 ---------------------------
