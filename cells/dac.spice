@@ -37,17 +37,21 @@ xboost_nn boost_n boost_raw vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p a
 xboost_p boost boost_n vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xboost_n boost boost_n vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
-* boost timer: held at vss while en is low or a cascode kick runs, run up by a copy of two master units,
-* about 1.4 nA, into about 20 fF; once boost falls the latch pulls it to vdd
+* boost timer: held at vss while en is low or a cascode kick runs, run up by a copy of the master gate,
+* about 5 nA, into its capacitor and wiring; once boost falls the latch pulls it to vdd
 * the copy conducts while the dac is on, into the timer during boost and into vss after, and init falling
 * moves none of it
-xtimer_unit timer_drain mgate vdd vdd sg13_lv_pmos w=2u l=25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two master units
+* drawn, the timer node carries some 100 fF of wiring besides its 24 fF capacitor, so the copy is about
+* eight master units, which ends the boost some 15 us after the wake at the slow corner
+xtimer_unit timer_drain mgate vdd vdd sg13_lv_pmos w=2u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtimer_run timer boost_n timer_drain vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xtimer_idle vss boost timer_drain vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ pmos, so it stays off while boost is anywhere near high
 xtimer_reset timer enable_n vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xtimer_restart timer kicking vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xtimer_latch_en timer_latch enable_n vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xtimer_latch timer boost timer_latch vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ weaker than the restart, strong enough to finish the ramp
+* the latch is long and weak, some 80 nA at the slow corner: at 0.3u/0.5u it lifted the timer to vdd in
+* the nanoseconds before boost rose at wake (extracted dac, slow corner), and boost never ran
+xtimer_latch timer boost timer_latch vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xtimer_cap timer vss cap_cmim w=4u l=4u
 * kicking = kick_p or not kick_n, through gates so the timer does not couple into the kick nodes
 xkicking_ip kick_p_n kick_p vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u

@@ -363,7 +363,7 @@ set devices [list \
     [list timer_reset nmos {*}$logic_n 1 timer enable_n vss vss] \
     [list timer_restart nmos {*}$logic_n 1 timer kicking vss vss] \
     [list timer_latch_en pmos {*}$logic_p 1 timer_latch enable_n vdd vdd] \
-    [list timer_latch pmos {*}$logic_p 1 timer boost timer_latch vdd] \
+    [list timer_latch pmos 0.15 20 1 timer boost timer_latch vdd] \
     [list kicking_ip pmos {*}$logic_p 1 kick_p_n kick_p vdd vdd] \
     [list kicking_in nmos {*}$logic_n 1 kick_p_n kick_p vss vss] \
     [list kicking_p1 pmos {*}$logic_p 1 kicking kick_p_n vdd vdd] \
@@ -468,8 +468,8 @@ set source_units [list $source_dummy \
     [list 0.5 20 ncasc pgate vdd] \
     [list 0.3 20 pcasc pcasc vdd] \
     [list 0.5 20 hold_n pgate vdd] \
-    [list $unit_w $unit_l timer_drain mgate vdd] \
-    [list $unit_w $unit_l timer_drain mgate vdd] \
+    [list 1 6.25 timer_drain mgate vdd] \
+    [list 1 6.25 timer_drain mgate vdd] \
     [list 1 10 kick_p mgate vdd] \
 ]
 
