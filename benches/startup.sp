@@ -4,8 +4,8 @@ reference start-up after a supply ramp and after an enable edge
 
 * the dac's start-up boost and cascode kicks switch at times no source marks, and a 100 ns time step
 * across one of their edges stopped the run (time step too small), so a pacing source puts a breakpoint
-* every 10 ns through the whole run
-vpace pace 0 pulse(0 1 0 10n 10n 10n 30n 5000)
+* every 10 ns from the enable edge at 10 us until 15 us after init falls
+vpace pace 0 pulse(0 1 10u 10n 10n 10n 30n 2167)
 rpace pace 0 1meg
 
 * supply ramp, en tied high through a buffer

@@ -221,3 +221,26 @@ master 0.2%. The core pair is now k = 4 with 8 um long devices (400 um2 between 
 into a long nmos mirror. With 20 draws the pair gives 0.9%, the pmos mirror 0.5%, the copy 1.3% and
 all devices together 2.0%.
 
+
+Boost of the drawn dac at the slow corner
+-----------------------------------------
+
+With the extracted dac at the slow corner the boost never ran: the timer stood at 1.08 V 1 us after
+the wake, and the dac mirrors started only after init fell, 40 us late (startup bench, extracted).
+The timer latch (0.3 um by 0.5 um) is enabled with en and pulled the timer to vdd in the nanoseconds
+before boost rose, which the drawn boost wiring had slowed. The latch is now 0.15 um by 20 um, about
+80 nA at the slow corner, which moves the timer by some 0.2 V at the wake. The drawn timer node then
+carried about 100 fF of wiring besides its 24 fF capacitor, so the boost still lasted until init fell.
+The timer copy is now about eight master units (2 um by 6.25 um), and the boost ends 14 us after the
+wake at the slow corner (dac bench deck to 150 us, extracted). The dac's output still dips 11% when
+init falls and recovers with a time constant near 30 us there. Coupling from the init wire into the
+mirror gates of the drawn wiring is the likely cause. It was not traced, and it is not mended.
+
+Extracted dac asleep
+--------------------
+
+With the extracted dac every dac run stopped with time step too small within the first microsecond,
+while the dac slept with nothing switching. Newton did not converge on the supply current, which is
+under 1 nA asleep, at ngspice's default current tolerance of 1 pA. A 1e13 ohm shunt on every node
+moved the stop from 52 ns to 0.36 us. The current tolerance (abstol) is now 10 pA in signoff/riclock.toml
+and signoff/dac.toml, and all dac runs at the three corners ran to the end.

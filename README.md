@@ -118,14 +118,14 @@ so layout/rhigh_marks.py adds them.
 | Block | DRC errors | LVS | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|
 | integrator with OTA | 0 | 97 devices, 11 ports match | 15,264 | 684 |
-| dac | 0 | match | 41,339 | 4,282 |
+| dac | 0 | match | 41,032 | 4,172 |
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | drawn_integrator_pm (deg) | 60 | 75.7 | 75.0 | 72.8 | met |
-| drawn_dac_step (%, worst of 5 samples, judged at tt) | 2 | 1.83 | | | met |
+| drawn_dac_step (%, worst of 5 samples, judged at tt) | 2 | 1.91 | | | met |
 
-These figures are from `signoff run` on each block's configuration, extracted. The DAC is larger than
+These figures are from `signoff run` on each block's configuration in the CI run of cd51101, extracted. The DAC is larger than
 the plan's 0.03 mm2 for all analog blocks, because every net has its own track in every channel and
 every device its own guard ring.
 
