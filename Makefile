@@ -40,10 +40,10 @@ check: rtl $(LOGIC_TEST)
 	python3 -m pytest -q tests
 	tclsh tests/measure.test
 
-demo: rtl
+demo: rtl layout
 	signoff sim $(CONFIG) demo --corner tt
 
-study: rtl
+study: rtl layout
 	signoff sim $(CONFIG) study --corner slow
 
 CROSSINGS := signoff/extra/crossings.toml
@@ -66,7 +66,7 @@ mismatch: rtl layout
 	signoff sim signoff/extra/mismatch.toml trim --corner tt --out $(BUILD)/mismatch/trim > $(BUILD)/mismatch/trim.log 2>&1
 	grep -h '^row' $(BUILD)/mismatch/*.log
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 clean:

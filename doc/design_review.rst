@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed against the specification before design work, then again after the first
 whole circuit ran, and a second reading of the plan added four cases. Each finding is listed with the
-test or run that covers it. Figures are from schematic simulation at the corner named. A result
-marked open has not been run to completion yet and stands in signoff/pending.
+test or run that covers it. Figures are from simulation at the corner named, with the integrator
+and the dac extracted from their layouts and the reference and the comparator as schematics, unless
+a figure says schematic. A result marked open has not been run to completion yet and stands in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -19,8 +21,9 @@ marked open has not been run to completion yet and stands in signoff/pending.
      - CI did not fit its time: every bench trimmed for itself, about 184 runs of 256 cycles.
      - fatal
      - Wake measured inside conv, one trim a sample in one ngspice session, budget counted in cycles.
-     - Cost table of the README. Open: a cycle costs 0.64 to 0.71 s on a shared machine against
-       0.25 s planned, and the CI run took 4,210 s against 30 minutes.
+     - Cost table of the README. Open: a cycle costs 0.64 to 0.71 s on a shared machine with
+       schematics and 1.36 s with the extracted integrator and dac, against 0.25 s planned, and the
+       CI run of 65a51b2 took 4,210 s against 30 minutes.
    * - 2
      - Resetting the integrating capacitor made the OTA a follower of the 47.7 pF cell, near 18 degrees
        of phase margin.
@@ -48,14 +51,15 @@ marked open has not been run to completion yet and stands in signoff/pending.
      - The trim law with b of 45 or 35 missed trim_range or trim_step.
      - serious
      - b = 42 with code 16 as mid code, segmented top bits.
-     - dac bench, 5 samples: range 26.1% (tt) and 27.2% (fast), worst step 1.95% (fast). The slow
-       corner prints no figures (open).
+     - dac bench, 5 samples a corner, now one transient after a wake: range 26.1%, 26.2% and 25.9%,
+       worst step 1.83%, 1.95% and 1.80% (tt, slow, fast, signoff sim runs). make mismatch, 30
+       samples at typical: worst step 1.93%, mean plus three sigma 1.96% (doc/corners.rst).
    * - 6
      - The trimmed full-scale budget did not close at the fast corner with an N = 4 confirmation.
      - serious
      - N = 8 confirmation, budget taken at the lowest code reached.
-     - trim bench at typical, 5 samples: 0.44% to 1.57% from 40 nA (limit 3%). Budget in
-       doc/trim.rst. Slow and fast are open.
+     - trim bench at typical, 5 samples: 0.44% to 1.57% from 40 nA (limit 3%, CI run of 65a51b2,
+       schematic). Budget and untrimmed spread in doc/trim.rst. Slow and fast are open.
    * - 7
      - A stopped clock or a reset slipped the stimulus phase.
      - serious
@@ -72,14 +76,20 @@ marked open has not been run to completion yet and stands in signoff/pending.
      - The DAC was still starting 65 us after enable.
      - fatal
      - Active diode on the master gate during init, boost timer, start-up kicks for both cascode loops.
-     - startup bench, dac_settle_us: 15.1, 20.8 and 27.0 us (tt, slow, fast), limit 50.
+     - startup bench, dac_settle_us: 15.1, 20.8 and 27.0 us (tt, slow, fast, schematic). Drawn, the
+       boost did not run at the slow corner (a race of the timer latch, now mended), and the dac
+       settles 50 us after enable there and 50 to 55 us at the crossings (doc/corners.rst), at the
+       plan's 50 us.
    * - 10
      - The whole-circuit transient stopped with time step too small.
      - fatal
      - Estimated wire loads on every node, bench drivers of our own in place of the kit buffers, and
        a clock source with corners along its rising edge, so that no time step spans the clock
        driver's switching or the comparator's decision (doc/failures.rst gives the traced cause).
-     - Five trim sessions at typical, about 9,300 cycles without a stop; conv and trim in CI.
+     - Five trim sessions at typical, about 9,300 cycles without a stop (schematic). Open at slow
+       and fast, and at typical with the extracted blocks one of five trims stopped at a clock edge;
+       a pacing source and an abstol of 10 pA keep the dac and startup benches running
+       (doc/failures.rst).
    * - 11
      - The comparator's SR latch had no state in power-down, 4,988 nA at the slow corner.
      - serious
@@ -94,7 +104,9 @@ marked open has not been run to completion yet and stands in signoff/pending.
      - The untrimmed full scale could leave the trim's reach.
      - serious
      - Spread centred, mismatch sigma at 2.5% or less.
-     - Open: the dac bench reads 39.4 nA (tt) and 51.7 nA (fast) at code 16, 27 C and 70 C.
+     - Reference redesigned (k = 4, strongly inverted mirrors and copy). Code 16 reads 41.4 nA (dac
+       bench, tt), 35.9 nA and 48.9 nA on the slow and fast processes at 27 C (first trim readings,
+       schematic dac), centred in the reach within 0.1%. Budget in doc/trim.rst.
    * - 14
      - A 900-cycle trim could not hold the trimmed budget.
      - fatal
@@ -114,7 +126,8 @@ marked open has not been run to completion yet and stands in signoff/pending.
    * - 17
      - A mismatch sigma of 3% left slow dies out of reach.
      - serious
-     - Sigma at 2.5% or less.
+     - Sigma at 2.5% or less: 6.4% measured on the first circuit, 2.0% after the redesign (20 draws,
+       schematic), 1.83% in make mismatch (30 samples, extracted dac).
      - fullscale_trimmed in CI at slow: 3.64% to 8.43% on three samples, one at the top code, and
        two stopped. Open.
    * - 18

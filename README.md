@@ -13,43 +13,36 @@ admittance at 10 kHz as signed counts.
 
 ## Results
 
-All figures are from schematic simulation (junction areas and estimated wire loads, no extraction) in
-the CI run of `.ci/run` on a clean clone of the commit that put in the clock corners, unless a row
-names a `signoff sim` bench run. They predate the integrator's layout. signoff/pending lists every row that is not met,
-with its reason.
+Figures are from `signoff sim` runs of single benches on the circuits of cd51101 (or the commit
+named), with the integrator and the DAC extracted from their layouts and the reference and the
+comparator as schematics with estimated wire loads. The CI run of `.ci/run` on a clean clone of
+6c11887 had not finished when this was written: signoff/dac.toml and signoff/integrator.toml passed
+in it, and the figures of the whole-circuit configuration are not yet in. signoff/pending lists every
+row that is not met, with its reason.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| reference_startup (us) | 50 | 20.1 | 26.1 | 16.0 | met |
-| DAC settled within 0.5% after enable (us, startup bench) | 50 | 15.1 | 20.8 | 27.0 | printed |
-| integrator_pm (deg) | 60 | 74.7 | 73.2 | 72.8 | met |
-| virtual_ground_speed (pF MHz) | 40 | 54.3 | 64.8 | 43.3 | met |
-| sleep_current (nA), judged at fast | 100 | | | 74.4 | met |
-| trim_range (%) | 25 | 26.1 | no figure | 27.2 | pending |
-| trim_step (%, worst of 5 samples) | 2 | 1.89 | no figure | 1.95 | pending |
-| trim_monotonic (%, least of 5 samples) | 0 | 1.58 | no figure | 1.65 | pending |
-| function_tt, lumped cell (% FS) | 3 | 0.106 | | | met |
-| function, lumped cell (% FS) | 3 | 0.106 | stopped | stopped | pending |
-| count_real_phase0 (% FS) | 3 | 0.776 | stopped | -4.7 | pending |
-| count_imag_phase90 (% FS) | 3 | 0.738 | stopped | stopped | pending |
-| imag_at_phase0 (% FS) | 2 | 0 | stopped | 0 | pending |
-| wake (% FS) | 3 | 0.776 | stopped | -4.7 | pending |
-| active_power (uW) | 10 | 6.28 | | | met |
-| fullscale_trimmed (%, 5 samples) | 3 | 0.44 to 1.57 | 3.64 to 8.43, 2 stopped | 9.57 to 17.19, 1 stopped | pending |
+| reference_startup (us) | 50 | 25.1 | 28.5 | 23.2 | met |
+| DAC settled within 0.5% after enable (us, startup bench) | 50 | | 50.1 | 30.4 | printed |
+| integrator_pm (deg) | 60 | 75.7 | 75.0 | 72.8 | met |
+| virtual_ground_speed (pF MHz) | 40 | 52.3 | 62.5 | 41.7 | met |
+| sleep_current (nA), judged at fast | 100 | | | 67.8 | met |
+| trim_range (%) | 25 | 26.1 | 26.2 | 25.9 | met |
+| trim_step (%, worst of 5 samples) | 2 | 1.83 | 1.95 | 1.80 | met |
+| trim_monotonic (%, least of 5 samples) | 0 | 1.57 | 1.59 | 1.53 | met |
+| function_tt, count and wake rows, active_power | | | | | see below |
+| fullscale_trimmed (%, 5 samples) | 3 | | | | pending |
 
-At typical the conv bench trimmed the die to code 17 and then converted the three cells, each from a
-wake after 37.3 us of sleep. The resistive cell read 120, 0 and 120 (real, imaginary, real, against
-122.0 and 0 expected at 40 nA), the capacitive cell 124, 0 and 124 (imaginary, real, imaginary, against
-122.1 and 0.4), and the lumped cell 102 and 76 against 102.3 and 75.9. sync fell 0.004 degrees from the
-stimulus's zero crossing, and the DAC current where the first window opens was 40.12 nA, within 0.003%
-of its final value. The largest excursion of vout from vcm was 71 mV. The capacitive cell, charged to
-0.3 V in sleep, stood at 0.26 V at the first time point, and its first count after the wake read the
-same as the later two.
+The DAC rows at tt and fast were run on the drawn DAC as merged in 8b1c833, and at slow on cd51101.
+The startup bench ran on cd51101 at slow, and before the DAC's layout (schematic DAC) at tt and fast.
 
-The slow and fast corners are not closed. One conv deck at each stopped with time step too small, as
-did three of the ten trim sessions there. The trim at 27 C leaves the full scale about 10% high at the
-fast corner's 70 C and up to 8% low at the slow corner's 0 C, where one sample needed the top code. The
-untrimmed spread of the reference and its rise at the hot fast corner are the next work.
+The whole circuit converted at typical in the CI run of 65a51b2 (schematic, before the layouts), with
+function_tt 0.106% FS, count_real_phase0 0.776%, count_imag_phase90 0.738%, imag_at_phase0 0%, wake
+0.776% and active_power 6.28 uW. With the extracted blocks the conv and trim benches have not yet
+printed their rows. In the CI run of 6c11887 one of the five trims at typical and the trim inside conv
+at the fast corner stopped with time step too small, both within 2 ns of a rising clock edge, where
+the clock buffer switches. The trim at the slow corner chose code 23 and 24 (two samples) and at
+typical code 15 (one sample), as the reference spread of doc/trim.rst predicts.
 
 ## Simulation cost
 
@@ -87,8 +80,13 @@ points, and the count bus reaches the analog side only while done is high. A cyc
 and about 0.65 s on a shared machine, against the 0.25 s planned. The CI run above took 4,210 s
 (ci_wall_s) on this 8-core machine against 30 minutes, most of it in the trims of 15 samples and the
 conv runs at three corners. Run to the end, these come to about 40,000 cycles, estimated at 7 core-hours
-from 0.65 s a cycle, against 3. The command benches' minutes (conv 90, trim 60, study 60) allow for a
-shared machine and the slower corners.
+from 0.65 s a cycle, against 3.
+
+With the extracted integrator and DAC a trim at typical took 27,739 points in 363 s for its first
+267 cycles, 104 points and 1.36 s a cycle, with eight simulations side by side in the CI run of
+6c11887, about twice the schematic's cost. The command benches' minutes (conv 150, trim 120, study 60)
+allow for that. The dac bench steps its 32 codes in one transient of 5.3 ms, about 5 CPU minutes a
+run with the extracted DAC.
 
 ## Layout
 
@@ -136,9 +134,11 @@ every device its own guard ring.
     make picture  # doc/integrator_layout.png and doc/dac_layout.png from those GDS
     make demo     # the lumped cell at typical on transistors, code 16, counts and admittance
     make study    # virtual ground and overload studies at the slow corner, after a trim
+    make crossings  # each block's shortest bench at the crossings, results in doc/corners.rst
+    make mismatch   # 50 dac samples and 10 trims at typical, results in doc/corners.rst
 
 `make demo` prints the two counts, the conductance and susceptance they give and the cell's own. At
-typical it read 104 and 78 against 102.3 and 75.9 expected at 40 nA, so 2.553 and 1.914 uS against the
+typical (schematic, before the layouts) it read 104 and 78 against 102.3 and 75.9 expected at 40 nA, so 2.553 and 1.914 uS against the
 cell's 2.510 and 1.864 uS. Code 16 is untrimmed there (about 39.4 nA), which accounts for 1.5% of the
 difference. The demo runs 818 cycles, about 9 minutes on a shared machine.
 
