@@ -30,12 +30,6 @@ foreach {name cell modes initial} $runs output $outputs {
     }
     puts [format "%s_sync_phase_deg = %.4f" $name [sync_phase_deg $found($name)]]
     puts [format "%s_cell_start_v = %.3f" $name [dict get $found($name) cell_start]]
-    foreach key {dac_open_na dac_open_err_pct} {
-        if {![regexp -line "^$key = (\\S+)\$" $output -> value] || ![string is double -strict $value]} {
-            fail "$name printed no $key"
-        }
-        puts [format "%s_%s = %.3f" $name $key $value]
-    }
 }
 
 lassign [dict get $found(resistor) counts] wake_real imag_zero real_zero

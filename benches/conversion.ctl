@@ -45,16 +45,6 @@ if conversions > 0
 end
 echo "cell_start = $&cell_start"
 
-* dac current where the first window opens, against its value at the end
-meas tran source_open find @n.xdut.xdac.xsource_mirror.nsg13_lv_pmos[ids] at=$&t_first
-meas tran sink_open find @n.xdut.xdac.xsink_mirror.nsg13_lv_nmos[ids] at=$&t_first
-let t_end = t_stop - 100n
-meas tran source_end find @n.xdut.xdac.xsource_mirror.nsg13_lv_pmos[ids] at=$&t_end
-meas tran sink_end find @n.xdut.xdac.xsink_mirror.nsg13_lv_nmos[ids] at=$&t_end
-let dac_open_na = 1e9*(abs(source_open) + abs(sink_open))/2
-let dac_open_err_pct = 100*max(abs(source_open/source_end - 1), abs(sink_open/sink_end - 1))
-echo "dac_open_na = $&dac_open_na"
-echo "dac_open_err_pct = $&dac_open_err_pct"
 echo "sync = $&t_sync"
 echo "zero = $&t_zero"
 .endc

@@ -244,3 +244,12 @@ while the dac slept with nothing switching. Newton did not converge on the suppl
 under 1 nA asleep, at ngspice's default current tolerance of 1 pA. A 1e13 ohm shunt on every node
 moved the stop from 52 ns to 0.36 us. The current tolerance (abstol) is now 10 pA in signoff/riclock.toml
 and signoff/dac.toml, and all dac runs at the three corners ran to the end.
+
+DAC probe in the conversion decks
+---------------------------------
+
+The conversion decks measured the dac current where the first window opens on the schematic's
+mirror devices by name. The extracted dac renumbers its devices, so in the CI run of 6c11887 the
+measure failed and the conv bench at typical printed no rows, although its three decks had run to
+the end (counts 122, 2 and 122 for the resistor, 122, 2 and 124 for the capacitor, 102 and 78 for
+the lumped cell). The probe was removed; the startup bench shows the dac's settling instead.

@@ -38,8 +38,10 @@ The startup bench ran on cd51101 at slow, and before the DAC's layout (schematic
 
 The whole circuit converted at typical in the CI run of 65a51b2 (schematic, before the layouts), with
 function_tt 0.106% FS, count_real_phase0 0.776%, count_imag_phase90 0.738%, imag_at_phase0 0%, wake
-0.776% and active_power 6.28 uW. With the extracted blocks the conv and trim benches have not yet
-printed their rows. In the CI run of 6c11887 one of the five trims at typical and the trim inside conv
+0.776% and active_power 6.28 uW. With the extracted blocks, in the CI run of 6c11887, the three conv
+decks at typical ran to the end after a trim to code 14 and counted 122, 2 and 122 (resistor), 122, 2 and
+124 (capacitor) and 102 and 78 (lumped cell), but the bench printed no rows, because its probe of the
+DAC current named schematic devices; the probe is now removed (doc/failures.rst). In the CI run of 6c11887 one of the five trims at typical and the trim inside conv
 at the fast corner stopped with time step too small, both within 2 ns of a rising clock edge, where
 the clock buffer switches. The trim at the slow corner chose code 23 and 24 (two samples) and at
 typical code 15 (one sample), as the reference spread of doc/trim.rst predicts.
