@@ -7,8 +7,9 @@ PYTHON_EXE ?= python3
 export PYTHON_EXE
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := $(BUILD)/layout/integrator.gds $(BUILD)/layout/dac.gds
+EXTRACTED := $(BUILD)/extracted/integrator.merged.spice $(BUILD)/extracted/dac.merged.spice
 
-.PHONY: all rtl check layout picture demo study crossings mismatch signoff clean
+.PHONY: all rtl check layout extract picture demo study crossings mismatch signoff clean
 
 all: rtl
 
@@ -31,6 +32,15 @@ $(BUILD)/layout/integrator.gds: layout/integrator.tcl layout/extblock.py
 $(BUILD)/layout/dac.gds: layout/dac.tcl layout/rhigh_marks.py
 	$(MAGIC) layout/dac.tcl < /dev/null
 
+# Magic's extraction through signoff, then each group of parallel fingers as one device, which the
+# whole-circuit benches simulate in about half the time (layout/merge.tcl); the block's own
+# configuration extracts, as riclock.toml names the merged netlist that this rule writes
+extract: $(EXTRACTED)
+
+$(BUILD)/extracted/%.merged.spice: $(BUILD)/layout/%.gds layout/merge.tcl
+	signoff extract signoff/$*.toml $*
+	tclsh layout/merge.tcl $(BUILD)/extracted/$*.spice $@
+
 picture: $(LAYOUT)
 	$(PYTHON_EXE) layout/picture.py $(BUILD)/layout/integrator.gds doc/integrator_layout.png
 	$(PYTHON_EXE) layout/picture.py $(BUILD)/layout/dac.gds doc/dac_layout.png
@@ -39,18 +49,19 @@ check: rtl $(LOGIC_TEST)
 	vvp -n $(LOGIC_TEST)
 	python3 -m pytest -q tests
 	tclsh tests/measure.test
+	tclsh tests/merge.test
 
-demo: rtl layout
+demo: rtl extract
 	signoff sim $(CONFIG) demo --corner tt
 
-study: rtl layout
+study: rtl extract
 	signoff sim $(CONFIG) study --corner slow
 
 CROSSINGS := signoff/extra/crossings.toml
 CROSSING_CORNERS := slow fast_low slow_passives_fast fast_passives_slow
 CROSSING_BENCHES := comparator dac loop startup sleep
 
-crossings: rtl layout
+crossings: rtl extract
 	mkdir -p $(BUILD)/crossings
 	for corner in $(CROSSING_CORNERS); do \
 	    for bench in $(CROSSING_BENCHES); do \
@@ -60,13 +71,13 @@ crossings: rtl layout
 	done
 	grep -h '^row' $(BUILD)/crossings/*.log > $(BUILD)/crossings/rows.txt
 
-mismatch: rtl layout
+mismatch: rtl extract
 	mkdir -p $(BUILD)/mismatch
 	signoff sim signoff/extra/mismatch.toml dac --corner tt --out $(BUILD)/mismatch/dac > $(BUILD)/mismatch/dac.log 2>&1
 	signoff sim signoff/extra/mismatch.toml trim --corner tt --out $(BUILD)/mismatch/trim > $(BUILD)/mismatch/trim.log 2>&1
 	grep -h '^row' $(BUILD)/mismatch/*.log
 
-signoff: rtl layout
+signoff: rtl extract
 	signoff run $(CONFIG)
 
 clean:

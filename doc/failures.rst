@@ -253,3 +253,27 @@ mirror devices by name. The extracted dac renumbers its devices, so in the CI ru
 measure failed and the conv bench at typical printed no rows, although its three decks had run to
 the end (counts 122, 2 and 122 for the resistor, 122, 2 and 124 for the capacitor, 102 and 78 for
 the lumped cell). The probe was removed; the startup bench shows the dac's settling instead.
+
+Planted integrator fault missed in the whole circuit
+----------------------------------------------------
+
+The planted short of the nulling resistor patched only cells/ota.spice. The whole-circuit benches
+simulate the extracted integrator, so the loop bench read the drawn resistor and integrator_pm did
+not move (CI run of 1cc7602, faults: 0 of 1 caught). The patch now shortens the rppd bars in
+layout/integrator.tcl too, and the fault remakes the layouts and their extraction before it runs.
+On a patched copy the loop bench read 41.7 degrees at typical (extracted), against 60.
+
+Cost of the extracted netlists
+------------------------------
+
+Magic writes each finger of a device as its own transistor: 167 in the integrator and 281 in the
+dac, with 18 tied dummies. A trim at typical then cost 1.39 s a cycle (51 cycles, run alone), and
+most of that went into loading and evaluating the PSP instances. layout/merge.tcl now writes each
+group of parallel fingers (same model, gate, bulk, drain and source, same sizes) as one device with
+m set to the number of fingers and its mean junction areas, and drops dummies whose four terminals
+are tied. The integrator becomes 80 devices and the dac 116. The same trim then cost 0.75 s a cycle,
+and the loop bench at typical read the same phase margin (75.66 degrees), unity-gain frequencies
+and virtual-ground speed as on Magic's netlist to five digits. Writing the fingers as one device
+with ng instead of m was not equivalent: the OTA's unity-gain frequency rose by 10%, since PSP
+scales the edge and junction terms of ng fingers differently. The mismatch draws are made in a
+different device order on the merged netlist, so a seed gives another die than on Magic's.
