@@ -22,8 +22,9 @@ signoff/pending.
      - fatal
      - Wake measured inside conv, one trim a sample in one ngspice session, budget counted in cycles.
      - Cost table of the README. Open: a cycle costs 0.64 to 0.71 s on a shared machine with
-       schematics and 1.36 s with the extracted integrator and dac, against 0.25 s planned, and the
-       CI run of 65a51b2 took 4,210 s against 30 minutes.
+       schematics, and with the extracted integrator and dac, fingers merged, 0.75 s alone and 1.5 to
+       2.0 s with about ten simulations side by side, against 0.25 s planned. The CI run of d8c6bfb
+       took 10,588 s against 30 minutes.
    * - 2
      - Resetting the integrating capacitor made the OTA a follower of the 47.7 pF cell, near 18 degrees
        of phase margin.
@@ -35,7 +36,7 @@ signoff/pending.
      - The in node was no virtual ground: 0.23 mV of 10 mV at 1 pF and 1 MHz, 0.7% of full scale.
      - serious
      - C times the OTA's unity-gain frequency of 40 pF MHz or more, trim current through 10 Mohm.
-     - Row virtual_ground_speed: 54.3, 64.8 and 43.3 pF MHz (tt, slow, fast). make study at the slow
+     - Row virtual_ground_speed: 52.3, 62.5 and 41.7 pF MHz (tt, slow, fast, CI run of d8c6bfb). make study at the slow
        corner, trim code 27, N = 2, read from its decks' logs because the run failed on the 45 nA deck
        (see 4): the resistive cell read 0.79% FS high at 10 mV and 0.66% at 100 mV
        across 3.33 Mohm, the capacitive cell 1.52% at both, so the virtual ground term is 0.13% and 0%
@@ -52,14 +53,16 @@ signoff/pending.
      - serious
      - b = 42 with code 16 as mid code, segmented top bits.
      - dac bench, 5 samples a corner, now one transient after a wake: range 26.1%, 26.2% and 25.9%,
-       worst step 1.83%, 1.95% and 1.80% (tt, slow, fast, signoff sim runs). make mismatch, 30
+       worst step 1.86%, 1.87% and 1.80% (tt, slow, fast, CI run of d8c6bfb, merged extracted dac). make mismatch, 30
        samples at typical: worst step 1.93%, mean plus three sigma 1.96% (doc/corners.rst).
    * - 6
      - The trimmed full-scale budget did not close at the fast corner with an N = 4 confirmation.
      - serious
      - N = 8 confirmation, budget taken at the lowest code reached.
-     - trim bench at typical, 5 samples: 0.44% to 1.57% from 40 nA (limit 3%, CI run of 65a51b2,
-       schematic). Budget and untrimmed spread in doc/trim.rst. Slow and fast are open.
+     - trim bench, CI run of d8c6bfb (extracted integrator and dac): 0.03% to 1.29% at typical on 5
+       samples, 2.42% to 2.99% at slow and 0.40% to 1.96% at fast on 4 samples each (limit 3%); one
+       sample at slow and one at fast stopped with time step too small. Budget and untrimmed spread
+       in doc/trim.rst. Open.
    * - 7
      - A stopped clock or a reset slipped the stimulus phase.
      - serious
@@ -70,8 +73,8 @@ signoff/pending.
      - One wake gave only one of the two wake counts.
      - serious
      - Each conv run starts asleep and wakes, real first in the R run, imaginary first in the C run.
-     - conv at typical: row wake 0.776% FS (resistor real first, 120 against 122.0; capacitor
-       imaginary first, 124 against 122.1).
+     - conv at typical, CI run of d8c6bfb: row wake 0.043% FS (resistor real first, 122 against
+       122.0; capacitor imaginary first, 122 against 122.1).
    * - 9
      - The DAC was still starting 65 us after enable.
      - fatal
@@ -86,15 +89,16 @@ signoff/pending.
      - Estimated wire loads on every node, bench drivers of our own in place of the kit buffers, and
        a clock source with corners along its rising edge, so that no time step spans the clock
        driver's switching or the comparator's decision (doc/failures.rst gives the traced cause).
-     - Five trim sessions at typical, about 9,300 cycles without a stop (schematic). Open at slow
-       and fast, and at typical with the extracted blocks one of five trims stopped at a clock edge;
-       a pacing source and an abstol of 10 pA keep the dac and startup benches running
-       (doc/failures.rst).
+     - CI run of d8c6bfb (extracted integrator and dac): the five trims and conv at typical ran to the
+       end; conv at slow and fast and one trim at each of them stopped, about 1.7 ns after a rising
+       edge in a comparator decision near metastability. xtrtol 2 in place of 7 ran two of the stopped
+       sessions past their stops and is not yet in the decks. A pacing source and an abstol of 10 pA
+       keep the dac and startup benches running (doc/failures.rst). Open.
    * - 11
      - The comparator's SR latch had no state in power-down, 4,988 nA at the slow corner.
      - serious
      - q is cleared while en is low, so d = 0 and dn = 1.
-     - sleep bench: 4.0, 0.31 and 74.4 nA (tt, slow, fast), limit 100 at fast.
+     - sleep bench: 67.8 nA at fast against 100 (CI run of d8c6bfb).
    * - 12
      - The plan's simulations could not run in CI.
      - fatal
@@ -128,8 +132,8 @@ signoff/pending.
      - serious
      - Sigma at 2.5% or less: 6.4% measured on the first circuit, 2.0% after the redesign (20 draws,
        schematic), 1.83% in make mismatch (30 samples, extracted dac).
-     - fullscale_trimmed in CI at slow: 3.64% to 8.43% on three samples, one at the top code, and
-       two stopped. Open.
+     - fullscale_trimmed in the CI run of d8c6bfb at slow: 2.42% to 2.99% on four samples, codes 20 to
+       25 of 31, one sample stopped. Open, as for 6.
    * - 18
      - With 1 pF and a 4 MHz OTA the virtual ground needs 2.5 cycles to settle under the 47.7 pF cell,
        and swaps can carry up to 10.7 counts.

@@ -277,3 +277,27 @@ and virtual-ground speed as on Magic's netlist to five digits. Writing the finge
 with ng instead of m was not equivalent: the OTA's unity-gain frequency rose by 10%, since PSP
 scales the edge and junction terms of ng fingers differently. The mismatch draws are made in a
 different device order on the merged netlist, so a seed gives another die than on Magic's.
+
+Time step too small in the whole circuit, third attempt
+-------------------------------------------------------
+
+In the CI run of d8c6bfb (extracted integrator and dac, fingers merged) the trim inside conv at the
+fast corner stopped at 313.111 us and the resistor deck of conv at the slow corner at 595.5 us, both
+about 1.7 ns after a rising clock edge began. The fast stop was run again in its own folder from
+the session's saved commands, with every node saved, and it stopped at the same time after the same
+39,736 points, so it is deterministic. The saved waveforms show a comparator decision near
+metastability: outa and outb fell together to 0.68 V, and outa then fell from 0.61 to 0.43 V in the
+last two accepted steps of 25 and 50 ps, a regeneration time constant near 50 ps. The next step, about
+twice as long, spanned the rest of the flip, and its Newton iterations diverged as in the traced stops
+above. The truncation tolerance that the conversion decks restore for the logic bridges (xtrtol 7)
+let the step grow faster than the latch regenerates.
+
+Two settings were run on the same sessions: reltol 1e-4 with xtrtol 7 passed the fast stop and
+took 78,736 points to 320 us (1.94 times the points of the failing run), and reltol 1e-3 with
+xtrtol 2 passed it with 57,818 points (1.42 times). With xtrtol 2 the slow resistor deck ran past
+its stop to 600 us with 105,498 points, 137 a cycle against about 107 in the slow trims with
+xtrtol 7. Two stops passed are not yet evidence that no stop is left, and neither setting is in the
+conversion decks: no CI run has been made with one. At 1.4 times the points, a trim at the slow
+corner (4,697 s of transient in the CI run of d8c6bfb, with ten simulations side by side) would
+come to about 110 of the trim bench's 120 minutes. The change is one option line in
+benches/conversion.ctl, with longer time-outs for conv and trim.

@@ -13,38 +13,42 @@ admittance at 10 kHz as signed counts.
 
 ## Results
 
-Figures are from `signoff sim` runs of single benches on the circuits of cd51101 (or the commit
-named), with the integrator and the DAC extracted from their layouts and the reference and the
-comparator as schematics with estimated wire loads. The CI run of `.ci/run` on a clean clone of
-6c11887 had not finished when this was written: signoff/dac.toml and signoff/integrator.toml passed
-in it, and the figures of the whole-circuit configuration are not yet in. signoff/pending lists every
-row that is not met, with its reason.
+Figures are from the CI run of `.ci/run` on a clean clone of d8c6bfb (10,588 s, exit 0), with the
+integrator and the DAC extracted from their layouts (parallel fingers merged, layout/merge.tcl) and
+the reference and the comparator as schematics with estimated wire loads. signoff's table labels
+them "on the schematic" because two of the four blocks are not drawn. In that run
+signoff/dac.toml and signoff/integrator.toml ended in SIGNOFF PASS and signoff/riclock.toml in
+SIGNOFF OPEN: every failed row is on signoff/pending, which lists every row that is not met with
+its reason.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| reference_startup (us) | 50 | 25.1 | 28.5 | 23.2 | met |
-| DAC settled within 0.5% after enable (us, startup bench) | 50 | | 50.1 | 30.4 | printed |
+| function_tt, lumped cell (% FS) | 3 | 0.805 | | | met |
+| count_real_phase0 (% FS) | 3 | 0.005 | no figure | no figure | pending |
+| count_imag_phase90 (% FS) | 3 | 0.738 | no figure | no figure | pending |
+| imag_at_phase0 (% FS) | 2 | 0.781 | no figure | no figure | pending |
+| wake (% FS) | 3 | 0.043 | no figure | no figure | pending |
+| function (% FS) | 3 | 0.805 | no figure | no figure | pending |
+| fullscale_trimmed (%, 5 samples) | 3 | 0.03 to 1.29 | 2.42 to 2.99 (4) | 0.40 to 1.96 (4) | pending |
+| active_power (uW) | 10 | 6.18 | | | met |
+| sleep_current (nA), judged at fast | 100 | | | 67.8 | met |
+| trim_range (%) | 25 | 26.09 | 26.15 | 25.93 | met |
+| trim_step (%, worst of 5 samples) | 2 | 1.857 | 1.871 | 1.801 | met |
+| trim_monotonic (%, least of 5 samples) | 0 | 1.461 | 1.446 | 1.445 | met |
 | integrator_pm (deg) | 60 | 75.7 | 75.0 | 72.8 | met |
 | virtual_ground_speed (pF MHz) | 40 | 52.3 | 62.5 | 41.7 | met |
-| sleep_current (nA), judged at fast | 100 | | | 67.8 | met |
-| trim_range (%) | 25 | 26.1 | 26.2 | 25.9 | met |
-| trim_step (%, worst of 5 samples) | 2 | 1.83 | 1.95 | 1.80 | met |
-| trim_monotonic (%, least of 5 samples) | 0 | 1.57 | 1.59 | 1.53 | met |
-| function_tt, count and wake rows, active_power | | | | | see below |
-| fullscale_trimmed (%, 5 samples) | 3 | | | | pending |
+| reference_startup (us) | 50 | 25.4 | 28.5 | 23.2 | met |
+| DAC settled within 0.5% after enable (us, startup bench) | 50 (plan) | 50.08 | 50.08 | 50.08 | printed |
 
-The DAC rows at tt and fast were run on the drawn DAC as merged in 8b1c833, and at slow on cd51101.
-The startup bench ran on cd51101 at slow, and before the DAC's layout (schematic DAC) at tt and fast.
-
-The whole circuit converted at typical in the CI run of 65a51b2 (schematic, before the layouts), with
-function_tt 0.106% FS, count_real_phase0 0.776%, count_imag_phase90 0.738%, imag_at_phase0 0%, wake
-0.776% and active_power 6.28 uW. With the extracted blocks, in the CI run of 6c11887, the three conv
-decks at typical ran to the end after a trim to code 14 and counted 122, 2 and 122 (resistor), 122, 2 and
-124 (capacitor) and 102 and 78 (lumped cell), but the bench printed no rows, because its probe of the
-DAC current named schematic devices; the probe is now removed (doc/failures.rst). In the CI run of 6c11887 one of the five trims at typical and the trim inside conv
-at the fast corner stopped with time step too small, both within 2 ns of a rising clock edge, where
-the clock buffer switches. The trim at the slow corner chose code 23 and 24 (two samples) and at
-typical code 15 (one sample), as the reference spread of doc/trim.rst predicts.
+At slow and fast the conv bench gave no figure: the resistor deck at slow stopped with time step too
+small at 595.5 us and the trim inside conv at fast at 313.1 us. In the trim bench slow sample 1
+stopped at 423.3 us and fast sample 1 at 1,050.6 us, so two of the 15 samples have no trimmed
+figure. Each stop came about 1.7 ns after a rising clock edge, in a comparator decision near
+metastability; doc/failures.rst gives the trace and the three attempts. The trim chose codes 12 to
+16 at typical, 20 to 25 at slow and 5 to 8 at fast, as the reference spread of doc/trim.rst predicts.
+At typical the conv decks counted 122, 2 and 122 (resistor, against 122.0, 0 and 122.0), 122, 2 and
+124 (capacitor, against 122.1, 0.4 and 122.1) and 102 and 78 (lumped cell, against 102.3 and 75.9)
+after a trim to code 14.
 
 ## Simulation cost
 
@@ -79,15 +83,22 @@ With a corner at half swing alone, 27 to 29 points fell within 20 ns of each clo
 the rest of the cycle. ngspice's KLU solver saved nothing on that deck (152 s against 154 s for 258
 cycles), so the time goes into the PSP evaluations. Lengthening the delays of the logic bridges saved no
 points, and the count bus reaches the analog side only while done is high. A cycle costs 0.56 s alone
-and about 0.65 s on a shared machine, against the 0.25 s planned. The CI run above took 4,210 s
+and about 0.65 s on a shared machine, against the 0.25 s planned. The CI run of 65a51b2 (schematic) took 4,210 s
 (ci_wall_s) on this 8-core machine against 30 minutes, most of it in the trims of 15 samples and the
 conv runs at three corners. Run to the end, these come to about 40,000 cycles, estimated at 7 core-hours
 from 0.65 s a cycle, against 3.
 
-With the extracted integrator and DAC a trim at typical took 27,739 points in 363 s for its first
-267 cycles, 104 points and 1.36 s a cycle, with eight simulations side by side in the CI run of
-6c11887, about twice the schematic's cost. The command benches' minutes (conv 150, trim 120, study 60)
-allow for that. The dac bench steps its 32 codes in one transient of 5.3 ms, about 5 CPU minutes a
+With the integrator and DAC as Magic extracts them, one device per finger, a trim at typical took
+27,739 points in 363 s for its first 267 cycles, 104 points and 1.36 s a cycle, with eight
+simulations side by side in the CI run of 6c11887, about twice the schematic's cost. `make extract`
+now writes each group of parallel fingers as one device (layout/merge.tcl, doc/failures.rst): the
+integrator's 167 transistors become 80 and the DAC's 281 become 116. Run alone, the first 51 cycles
+of a trim at typical (second mismatch sample) took 38.2 s on the merged netlists against 70.9 s on
+Magic's, at about 95 points a cycle, and the loop bench read the same figures on both to five digits.
+In the CI run of d8c6bfb, with about ten simulations side by side, the trims of 2,561 cycles took
+3,730 to 5,205 s of transient each (1.5 to 2.0 s and 101 to 107 points a cycle), so sharing the
+machine costs about twice the time of a run alone, and the whole run took 10,588 s against 30
+minutes. The command benches' minutes (conv 150, trim 120, study 60) allow for that. The dac bench steps its 32 codes in one transient of 5.3 ms, about 5 CPU minutes a
 run with the extracted DAC.
 
 ## Layout
@@ -95,7 +106,7 @@ run with the extracted DAC.
 The integrator and the DAC are drawn in Magic from the kit's device generators, one Tcl script each
 (`make layout` writes build/layout/integrator.gds and build/layout/dac.gds). signoff/integrator.toml
 and signoff/dac.toml sign each block off alone on its extracted netlist, and signoff/riclock.toml
-simulates both extracted netlists in every whole-circuit bench. The reference and the comparator are
+simulates both extracted netlists, with their parallel fingers merged, in every whole-circuit bench. The reference and the comparator are
 not drawn and keep their estimated wire loads.
 
 The integrator's transistors sit in one row under a channel of metal3 tracks, and the three cap_cmim
@@ -125,7 +136,8 @@ so layout/rhigh_marks.py adds them.
 | drawn_integrator_pm (deg) | 60 | 75.7 | 75.0 | 72.8 | met |
 | drawn_dac_step (%, worst of 5 samples, judged at tt) | 2 | 1.91 | | | met |
 
-These figures are from `signoff run` on each block's configuration in the CI run of cd51101, extracted. The DAC is larger than
+These figures are from `signoff run` on each block's configuration in the CI run of d8c6bfb, on Magic's
+extraction (fingers not merged); both ended in SIGNOFF PASS. The DAC is larger than
 the plan's 0.03 mm2 for all analog blocks, because every net has its own track in every channel and
 every device its own guard ring.
 
@@ -133,6 +145,7 @@ every device its own guard ring.
 
     make check    # logic test, trim and measurement tests
     make layout   # the GDS of the integrator and the dac, which the configurations read
+    make extract  # their extracted netlists, fingers merged, which the whole-circuit benches simulate
     make picture  # doc/integrator_layout.png and doc/dac_layout.png from those GDS
     make demo     # the lumped cell at typical on transistors, code 16, counts and admittance
     make study    # virtual ground and overload studies at the slow corner, after a trim
