@@ -62,14 +62,17 @@ xbuffer_t4 t4 t4_level vdd 0 pin_buffer
 
 xdut vdd_dac 0 en init d dn out vcm idac t0 t1 t2 t3 t4 dac
 
+* the slot timing, handed to the control block from the parameters above
+.csparam t_first={t_first}
+.csparam slot={slot}
+.csparam t_stop={t_stop}
+
 .control
 let supply = @vsupply[dc]
-let t_first = 200u
-let slot = 160u
 let failed = 0
 
 save i(vground) i(vmeter) v(vcm)
-tran 100n 5.32e-3 0 1u
+tran 100n $&t_stop 0 1u
 
 * each reading averages the last 30% of its half slot; a code change kicks the master gate, which
 * then settles with a time constant near 7 us at typical
