@@ -284,7 +284,7 @@ Time step too small in the whole circuit, third attempt
 In the CI run of d8c6bfb (extracted integrator and dac, fingers merged) the trim inside conv at the
 fast corner stopped at 313.111 us and the resistor deck of conv at the slow corner at 595.5 us, both
 about 1.7 ns after a rising clock edge began. The fast stop was run again in its own folder from
-the session's saved commands, with every node saved, and it stopped at the same time after the same
+the trim session's logged commands, with every node saved, and it stopped at the same time after the same
 39,736 points, so it is deterministic. The saved waveforms show a comparator decision near
 metastability: outa and outb fell together to 0.68 V, and outa then fell from 0.61 to 0.43 V in the
 last two accepted steps of 25 and 50 ps, a regeneration time constant near 50 ps. The next step, about
