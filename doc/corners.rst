@@ -34,15 +34,18 @@ sleep_current (nA)                   100        60.4        0.29               6
 trim_range (%)                       25         25.8        26.2               25.9
 trim_step (%, worst of 5 samples)    2          1.82        1.95               1.81
 trim_monotonic (%, least of 5)       0          1.55        1.61               1.45
-reference_startup (us)               50         no figure   25.4               24.3
-dac settled within 0.5% (us)         50 (plan)  no figure   50.1               54.9
+reference_startup (us)               50         24.2 (*)    25.4               24.3
+dac settled within 0.5% (us)         50 (plan)  50.8 (*)    50.1               54.9
 ==================================== ========== =========== ================== ==================
 
 Every block works at every crossing. virtual_ground_speed, a row of the project's own configuration,
 reads 39.6 pF MHz at fast_low against 40, because the OTA's unity-gain frequency falls at the low
 supply while the fast process's capacitors are small. It is listed in signoff/pending and not
 mended. The startup bench at fast_low reached its 30-minute time-out on the shared machine (it then
-paced the whole 150 us run at 10 ns, which it no longer does), so it has no figure. The dac settles
+paced the whole 150 us run at 10 ns, which it no longer does). (*) It was run again alone on commit
+ea0041c, with the merged extracted integrator and dac, through the same configuration
+(``signoff sim signoff/extra/crossings.toml startup --corner fast_low``, 6 minutes): the reference
+settled in 24.2 us and the dac within 0.5% 50.8 us after enable. The dac settles
 within 0.5% some 50 to 55 us after enable, against the plan's 50 us (the end of init), because the
 drawn dac dips when init falls (doc/failures.rst).
 
