@@ -92,14 +92,18 @@ With the integrator and DAC as Magic extracts them, one device per finger, a tri
 27,739 points in 363 s for its first 267 cycles, 104 points and 1.36 s a cycle, with eight
 simulations side by side in the CI run of 6c11887, about twice the schematic's cost. `make extract`
 now writes each group of parallel fingers as one device (layout/merge.tcl, doc/failures.rst): the
-integrator's 167 transistors become 80 and the DAC's 281 become 116. Run alone, the first 51 cycles
-of a trim at typical (second mismatch sample) took 38.2 s on the merged netlists against 70.9 s on
-Magic's, at about 95 points a cycle, and the loop bench read the same figures on both to five digits.
-In the CI run of d8c6bfb, with about ten simulations side by side, the trims of 2,561 cycles took
-3,730 to 5,205 s of transient each (1.5 to 2.0 s and 101 to 107 points a cycle), so sharing the
-machine costs about twice the time of a run alone, and the whole run took 10,588 s against 30
-minutes. The command benches' minutes (conv 150, trim 120, study 60) allow for that. The dac bench steps its 32 codes in one transient of 5.3 ms, about 5 CPU minutes a
-run with the extracted DAC.
+integrator's 167 transistors become 80 and the DAC's 281 become 116. On the circuits of d8c6bfb,
+run alone, the first 51 cycles of a trim at typical (second mismatch sample) took 38.2 s on the
+merged netlists against 70.9 s on Magic's, at about 95 points a cycle, and the loop bench read the
+same figures on both to five digits. In the CI run of d8c6bfb, with about ten simulations side by
+side, the trims of 2,561 cycles took 3,730 to 5,205 s of transient each (1.5 to 2.0 s and 101 to 107
+points a cycle), and the conv decks at typical 2,334 s for the resistor's 1,202 cycles, 2,277 s for
+the capacitor's 1,202 and 1,608 s for the lumped cell's 818 (97 to 101 points and 1.9 to 2.0 s a
+cycle). Sharing the machine so costs about twice the time of a run alone, and the whole run took
+10,588 s against 30 minutes. The command benches' minutes (conv 150, trim 120, study 60) allow for
+that. The dac bench steps its 32 codes in one transient of 5.3 ms, about 5 CPU minutes a
+run with the merged extracted DAC (25.6 CPU minutes for its 5 samples at typical, signoff sim on
+08aecd0).
 
 ## Layout
 
