@@ -6,10 +6,12 @@ set trim_output [trim_then_probe]
 set code [dict get $trim_output code]
 set edge [dict get $trim_output edge]
 
-# resistor real first, capacitor imaginary first, capacitor charged to 0.3 V in sleep
+# resistor real first, capacitor imaginary first, capacitor charged to 0.3 V in sleep; the steady
+# real and imaginary rows take the second conversion after enable, as the rows say, and the resistor's
+# third conversion gives the imaginary count at phase 0
 set runs {
-    resistor  cell_resistor  {0 1 0} {}
-    capacitor cell_capacitor {1 0 1} 0.3
+    resistor  cell_resistor  {0 0 1} {}
+    capacitor cell_capacitor {1 1}   0.3
     lumped    cell_lumped    {0 1}   {}
 }
 set names {}
@@ -32,8 +34,8 @@ foreach {name cell modes initial} $runs output $outputs {
     puts [format "%s_cell_start_v = %.3f" $name [dict get $found($name) cell_start]]
 }
 
-lassign [dict get $found(resistor) counts] wake_real imag_zero real_zero
-lassign [dict get $found(capacitor) counts] wake_imag real_ninety imag_ninety
+lassign [dict get $found(resistor) counts] wake_real real_zero imag_zero
+lassign [dict get $found(capacitor) counts] wake_imag imag_ninety
 lassign [dict get $found(lumped) counts] cell_real cell_imag
 
 puts [format "real0_err_pct = %.3f" [worst_pct [error_pct $real_zero cell_resistor 0]]]

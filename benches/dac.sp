@@ -11,12 +11,13 @@ dac full-scale current over all 32 trim codes, fed by the reference, woken as in
 * dac at the slow corner still sourced 40% short at 60 us
 * the start-up boost and the cascode kicks switch during the wake, and a time step that spanned one of
 * their edges stopped the run (time step too small), so a pacing source puts a breakpoint every 10 ns
-* through the first 100 us
-.param t_wake=2u t_first=200u slot=160u edge=10n
+* through the first 60 us, past init falling at 52 us; pacing to 100 us took a third of the run's
+* time points after the last of those edges
+.param t_wake=2u t_first=200u slot=160u edge=10n t_paced=60u
 .param t_stop={t_first + 32*slot}
 
 vsupply vdd 0 {vdd}
-vpace pace 0 pulse(0 1 0 {edge} {edge} {edge} {3*edge} {100u/(3*edge)})
+vpace pace 0 pulse(0 1 0 {edge} {edge} {edge} {3*edge} {t_paced/(3*edge)})
 rpace pace 0 1meg
 vmeter vdd vdd_dac 0
 

@@ -301,3 +301,61 @@ conversion decks: no CI run has been made with one. At 1.4 times the points, a t
 corner (4,697 s of transient in the CI run of d8c6bfb, with ten simulations side by side) would
 come to about 110 of the trim bench's 120 minutes. The change is one option line in
 benches/conversion.ctl, with longer time-outs for conv and trim.
+
+CI past its time limit
+----------------------
+
+CI on the circuits of d8c6bfb and after did not finish within the 7,200 s that a landing allows
+(10,588 s on this 8-core machine). The same checks ran about twice as long on the machine that
+judges landings as here: DRC of the dac 18 s against 8 s, DRC of the integrator 10 s against 6 s,
+the dac configuration's spec check 479 s against 247 s (signoff run --only, on d8c6bfb's circuits,
+here with other simulations on the machine for part of the time). So CI must finish here in about
+3,000 s, a third of what it takes.
+
+Eight copies of the first 100 cycles of a trim session run side by side took 33 to 37 s each
+against 31 s run alone, so the machine's eight cores are real; the CI run is long because of the work
+it holds. Whole-circuit transients are most of it: 15 trims of the trim bench and 3 inside conv, each
+1,409 cycles with two readings or 2,561 with three (about 40% of them), and conv's decks, about
+45,000 cycles at 0.6 to 0.7 s a cycle run alone. In cycles 150 to 250 of a trim session at typical
+(96 points a cycle) 47 points fell within 20 ns of each rising clock edge and
+27 of each falling edge, which leaves about 20 for the rest of the cycle.
+
+Settings tried on the first 100 cycles of that session (wake, init and the start of the N = 1
+reading), eight runs side by side, against 60.4 s and 10,306 points with the decks' settings:
+
+============================================= ======== ======== =========================================
+Setting                                       Seconds  Points   Kept
+============================================= ======== ======== =========================================
+xtrtol 10                                     56.9     9,421    no: a looser tolerance than the default
+xtrtol 14                                     53.5     9,028    no: as above
+reltol 2e-3                                   53.8     9,028    no: counts not checked
+chgtol 1e-13 (charge floor 100 fC)            44.3     7,728    no: stops at the fast corner, below
+tmax 100 ns                                   59.9     9,853    no: 1%
+corners at 50, 75 and 100% of the rising edge 65.0     10,038   no: slower
+trim pins without their pin drivers           57.8     10,351   no: 4%
+no tmax (260 cycles)                          over 540 -        no: stopped unfinished after 9 minutes
+============================================= ======== ======== =========================================
+
+chgtol 1e-13 read the same N = 1 count (56) over 260 cycles at 131 s against 177 s, with the
+integrator output within 0.55 mV on average of the decks' run and 8 of 253 decisions a cycle apart;
+3e-14 took 148 s with every decision the same. With chgtol 1e-13 and the square-wave trim below, four
+of the five trim sessions at the fast corner stopped with time step too small (one at 462 us), against
+one of five in the CI run of d8c6bfb, so it was taken out again.
+
+A production trim with a 35 nA peak square wave in place of the 30 nA sine, whose real count is
+M A / I_FS instead of M (2 / pi) A / I_FS, was tried with an N = 4 confirmation (448 counts, a residue
+of 0.39% against 0.36% at N = 8) and an N = 1 estimate at code 31, which keeps the weakest die inside
+full scale. A trim then takes 897 cycles with two readings and 1,537 with three. All five trims at
+typical took three readings: the estimate at code 31 read the unit current 0.3 to 3.4% high against
+the confirmations (ten trims at typical and slow), so the law sent every die one or two codes low. At
+typical the trimmed full scale was 0.03 to 1.29% from 40 nA, as with the sine, but at the slow corner
+2.44 to 3.90% (two of five over 3%) against 2.42 to 2.99% with the sine: the loop converts the square
+wave at about 0.87 of full scale and the sine at an average of 0.48, and the count's full scale at
+27 C differs between the two by enough to move the slow corner's static current. The sine trim stays.
+
+Kept: the three configurations run side by side in .ci/run; conv's capacitor deck converts twice
+(imaginary, imaginary) instead of three times, and the resistor deck converts real, real, imaginary,
+so the steady rows take the second conversion after enable, as the rows say, 1,152 cycles fewer for
+the three corners; and the dac bench paces its wake to 60 us in place of 100 us, past init falling at
+52 us, a third of its time points (54,980 points and 132 s at typical, run alone, before).
+The time limit is not yet met: signoff/pending lists ci_time.

@@ -101,7 +101,7 @@ points a cycle), and the conv decks at typical 2,334 s for the resistor's 1,202 
 the capacitor's 1,202 and 1,608 s for the lumped cell's 818 (97 to 101 points and 1.9 to 2.0 s a
 cycle). Sharing the machine so costs about twice the time of a run alone, and the whole run took
 10,588 s against 30 minutes. The command benches' minutes (conv 150, trim 120, study 60) allow for
-that. The dac bench steps its 32 codes in one transient of 5.3 ms, about 5 CPU minutes a
+that. Since that run the capacitor deck of conv converts twice (imaginary, imaginary; 818 cycles) and the resistor deck real, real, imaginary, so each steady row takes the second conversion after enable; the dac bench paces only the first 60 us of its wake, which read the same trim figures at the three corners to 0.001% (signoff sim on the dac bench, 18 runs, before this commit); and .ci/run starts the three configurations side by side. CI on this machine is still far from the 30 minutes of the specification, and the machine that judges landings runs the same checks about twice as long: doc/failures.rst (CI past its time limit) gives the settings and the trim that were tried. The dac bench steps its 32 codes in one transient of 5.3 ms, about 5 CPU minutes a
 run with the merged extracted DAC (25.6 CPU minutes for its 5 samples at typical, signoff sim on
 08aecd0).
 
