@@ -359,3 +359,14 @@ so the steady rows take the second conversion after enable, as the rows say, 1,1
 the three corners; and the dac bench paces its wake to 60 us in place of 100 us, past init falling at
 52 us, a third of its time points (54,980 points and 132 s at typical, run alone, before).
 The time limit is not yet met: signoff/pending lists ci_time.
+
+The sine trim's estimate is biased the same way. In the CI run of 4176c0f the 15 trims that ran to
+the end (conv at typical and slow, five samples at typical, four at slow and four at fast) read the
+unit current at code 16 with N = 1 -0.5 to +3.8% (1.7% on average, 14 of 15 high) away from their last
+N = 8 confirmation, about one count short of 48 to 70, while two confirmations of one trim agreed
+within 0.43%; the ideal first-order loop with the same sine and an emptied integrator is short by
+0.0 counts on average (within 1.05 either way). So the law sent most dies one or two codes low, and 12
+of the 15 took a third reading, 2,561 cycles in place of 1,409. A count that is short by about a
+constant per window points at a charge left on the integrating capacitor when the window opens or at
+a cycle lost at a window's edge; it is not yet traced. Removing it at its cause would save about 40%
+of the trims' cycles.

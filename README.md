@@ -13,7 +13,7 @@ admittance at 10 kHz as signed counts.
 
 ## Results
 
-Figures are from the CI run of `.ci/run` on a clean clone of d8c6bfb (10,588 s, exit 0), with the
+Figures are from the CI run of `.ci/run` on a clean clone of 4176c0f (4,828 s, exit 0), with the
 integrator and the DAC extracted from their layouts (parallel fingers merged, layout/merge.tcl) and
 the reference and the comparator as schematics with estimated wire loads. signoff's table labels
 them "on the schematic" because two of the four blocks are not drawn. In that run
@@ -41,13 +41,15 @@ its reason.
 | DAC settled within 0.5% after enable (us, startup bench) | 50 (plan) | 50.08 | 50.08 | 50.08 | printed |
 
 At slow and fast the conv bench gave no figure: the resistor deck at slow stopped with time step too
-small at 595.5 us and the trim inside conv at fast at 313.1 us. In the trim bench slow sample 1
+small at 704.1 us (at 595.5 us in the CI run of d8c6bfb, whose deck converted real, imaginary, real)
+and the trim inside conv at fast at 313.1 us. In the trim bench slow sample 1
 stopped at 423.3 us and fast sample 1 at 1,050.6 us, so two of the 15 samples have no trimmed
 figure. Each stop came about 1.7 ns after a rising clock edge, in a comparator decision near
 metastability; doc/failures.rst gives the trace and the three attempts. The trim chose codes 12 to
 16 at typical, 20 to 25 at slow and 5 to 8 at fast, as the reference spread of doc/trim.rst predicts.
-At typical the conv decks counted 122, 2 and 122 (resistor, against 122.0, 0 and 122.0), 122, 2 and
-124 (capacitor, against 122.1, 0.4 and 122.1) and 102 and 78 (lumped cell, against 102.3 and 75.9)
+At typical the conv decks counted 122, 122 and 2 (resistor, real, real, imaginary, against 122.0,
+122.0 and 0), 122 and 124 (capacitor, imaginary twice, against 122.1) and 102 and 78 (lumped cell,
+against 102.3 and 75.9), the same counts as the decks of d8c6bfb in their other order,
 after a trim to code 14.
 
 ## Simulation cost
@@ -101,7 +103,7 @@ points a cycle), and the conv decks at typical 2,334 s for the resistor's 1,202 
 the capacitor's 1,202 and 1,608 s for the lumped cell's 818 (97 to 101 points and 1.9 to 2.0 s a
 cycle). Sharing the machine so costs about twice the time of a run alone, and the whole run took
 10,588 s against 30 minutes. The command benches' minutes (conv 150, trim 120, study 60) allow for
-that. Since that run the capacitor deck of conv converts twice (imaginary, imaginary; 818 cycles) and the resistor deck real, real, imaginary, so each steady row takes the second conversion after enable; the dac bench paces only the first 60 us of its wake, which read the same trim figures at the three corners to 0.001% (signoff sim on the dac bench, 18 runs, before this commit); and .ci/run starts the three configurations side by side. CI on this machine is still far from the 30 minutes of the specification, and the machine that judges landings runs the same checks about twice as long: doc/failures.rst (CI past its time limit) gives the settings and the trim that were tried. The dac bench steps its 32 codes in one transient of 5.3 ms, about 5 CPU minutes a
+that. Since that run the capacitor deck of conv converts twice (imaginary, imaginary; 818 cycles) and the resistor deck real, real, imaginary, so each steady row takes the second conversion after enable; the dac bench paces only the first 60 us of its wake, which read the same trim figures at the three corners to 0.001% (signoff sim on the dac bench, 18 runs, before this commit); and .ci/run starts the three configurations side by side. The CI run of 4176c0f took 4,828 s on this machine (ci_wall_s), still far from the 30 minutes of the specification, and the machine that judges landings runs the same checks about twice as long: doc/failures.rst (CI past its time limit) gives the settings and the trim that were tried. The dac bench steps its 32 codes in one transient of 5.3 ms, about 5 CPU minutes a
 run with the merged extracted DAC (25.6 CPU minutes for its 5 samples at typical, signoff sim on
 08aecd0).
 
@@ -140,7 +142,7 @@ so layout/rhigh_marks.py adds them.
 | drawn_integrator_pm (deg) | 60 | 75.7 | 75.0 | 72.8 | met |
 | drawn_dac_step (%, worst of 5 samples, judged at tt) | 2 | 1.91 | | | met |
 
-These figures are from `signoff run` on each block's configuration in the CI run of d8c6bfb, on Magic's
+These figures are from `signoff run` on each block's configuration in the CI runs of d8c6bfb and 4176c0f (the same figures), on Magic's
 extraction (fingers not merged); both ended in SIGNOFF PASS. The DAC is larger than
 the plan's 0.03 mm2 for all analog blocks, because every net has its own track in every channel and
 every device its own guard ring.
