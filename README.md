@@ -103,7 +103,24 @@ points a cycle), and the conv decks at typical 2,334 s for the resistor's 1,202 
 the capacitor's 1,202 and 1,608 s for the lumped cell's 818 (97 to 101 points and 1.9 to 2.0 s a
 cycle). Sharing the machine so costs about twice the time of a run alone, and the whole run took
 10,588 s against 30 minutes. The command benches' minutes (conv 150, trim 120, study 60) allow for
-that. Since that run the capacitor deck of conv converts twice (imaginary, imaginary; 818 cycles) and the resistor deck real, real, imaginary, so each steady row takes the second conversion after enable; the dac bench paces only the first 60 us of its wake, which read the same trim figures at the three corners to 0.001% (signoff sim on the dac bench, 18 runs, before this commit); and .ci/run starts the three configurations side by side. The CI run of 4176c0f took 4,828 s on this machine (ci_wall_s), still far from the 30 minutes of the specification, and the machine that judges landings runs the same checks about twice as long: doc/failures.rst (CI past its time limit) gives the settings and the trim that were tried. The dac bench steps its 32 codes in one transient of 5.3 ms, about 5 CPU minutes a
+that. Since that run the capacitor deck of conv converts twice (imaginary, imaginary; 818 cycles) and
+the resistor deck real, real, imaginary, so each steady row takes the second conversion after
+enable; the dac bench paces only the first 60 us of its wake, which read the same trim figures at the
+three corners to 0.001% (signoff sim on the dac bench, 18 runs, on the tree of 4176c0f); and .ci/run
+starts the three configurations side by side. The CI run of 4176c0f took 4,828 s (ci_wall_s) on
+this machine, with these whole-circuit runs, each sharing the machine with seven to nine others:
+
+| Run (CI of 4176c0f, extracted integrator and dac) | Cycles | Points a cycle | Seconds a cycle |
+|---|---|---|---|
+| trim session, two readings (tt and fast sample 5, conv at slow) | 1,409 | 104 to 109 | 0.76 to 0.83 |
+| trim session, three readings (the other 11 that ran to the end, conv at tt) | 2,561 | 96 to 107 | 0.66 to 0.87 |
+| conv at tt, resistor deck (three conversions) | 1,202 | 100 | 0.76 |
+| conv at tt, capacitor and lumped decks (two conversions) | 818 | 95 to 97 | 0.78 to 0.79 |
+
+That is still far outside the plan's budget (about 43,000 cycles at 0.25 s a cycle; this run holds
+about 45,000 at 0.66 to 0.87 s) and the 30 minutes of the specification, and the machine that judges
+landings runs the same checks about twice as long: doc/failures.rst (CI past its time limit) gives
+the settings and the trim that were tried, and signoff/pending lists ci_time. The dac bench steps its 32 codes in one transient of 5.3 ms, about 5 CPU minutes a
 run with the merged extracted DAC (25.6 CPU minutes for its 5 samples at typical, signoff sim on
 08aecd0).
 
