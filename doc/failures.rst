@@ -308,7 +308,7 @@ CI past its time limit
 CI on the circuits of d8c6bfb and after did not finish within the 7,200 s that a landing allows
 (10,588 s on this 8-core machine). The same checks ran about twice as long on the machine that
 judges landings as here: DRC of the dac 18 s against 8 s, DRC of the integrator 10 s against 6 s,
-the dac configuration's spec check 479 s against 247 s (signoff run --only, on d8c6bfb's circuits,
+the dac configuration's spec check 479 s against 247 s (signoff run --only on the tree of dfed1ef,
 here with other simulations on the machine for part of the time). So CI must finish here in about
 3,000 s, a third of what it takes.
 
