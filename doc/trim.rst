@@ -15,11 +15,15 @@ Use
 
     python3 trim/riclock_trim.py file --counts COUNTS
     python3 trim/riclock_trim.py ngspice --folder DIR [--options "ngspice options"]
+    python3 trim/riclock_trim.py model --parameters FILE [--folder DIR] [--seed N]
 
 The file back end reads tester counts, a line each of code, N and count. The ngspice back end
 simulates the transistor netlist named by SIGNOFF_NETLIST under the models of SIGNOFF_HEADER, with
 the header's temperature and supply replaced by 27 C and 1.2 V. The options of benches/conversion.ctl
-are applied first, and ``--options`` adds to them. The trim prints:
+are applied first, and ``--options`` adds to them. The model back end runs the logic and the
+real-number model in Icarus (build/model/riclock_run.vvp, ``make model``) on a parameter file of the die
+at 27 C and 1.2 V, each reading a conversion of its own after a wake, with the same known current and
+source conductance. The trim prints:
 
 ============================================================ ===========================================
 Line                                                         Content

@@ -191,3 +191,35 @@ def test_command_line_file_backend(tmp_path, capsys):
     assert "code = 16" in capsys.readouterr().out
     assert trim.main(["file"]) == 1
     assert trim.main(["file", "--counts", str(tmp_path / "absent.txt")]) == 1
+
+
+def test_model_count_read():
+    assert trim.read_model_count("count_1 = 488\nswing_mv_1 = 12.0\nconversions = 1\n") == 488
+    assert trim.read_model_count("count_1 = -12\nconversions = 1\n") == -12
+
+
+@pytest.mark.parametrize("text, status, message", [
+    ("count_1 = 48.5\n", 0, "no count"),
+    ("swing_mv_1 = 12.0\n", 0, "no count"),
+    ("FATAL: riclock_model: p.txt holds 18 of the 19 parameters\n", 0, "failed"),
+    ("count_1 = 488\n", 1, "failed"),
+])
+def test_model_count_failures(text, status, message):
+    with pytest.raises(trim.TrimError, match=message):
+        trim.read_model_count(text, status)
+
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_model_trim_of_ideal_die_keeps_mid_code(tmp_path):
+    assert trim.trim(trim.Model(ROOT, CASES / "model_nominal.txt", tmp_path), log=lambda line: None) == 16
+
+
+def test_model_trim_of_half_fullscale_die_clips_at_the_top(tmp_path):
+    assert trim.trim(trim.Model(ROOT, CASES / "model_half_fullscale.txt", tmp_path), log=lambda line: None) == 31
+
+
+def test_model_needs_its_parameter_file(tmp_path):
+    with pytest.raises(trim.TrimError):
+        trim.Model(ROOT, tmp_path / "absent.txt", tmp_path)

@@ -3,8 +3,9 @@
 
 The die converts a known 30 nA peak, 10 kHz current at phase 0 in mode real, first with N = 1 at the
 mid code, then confirms the chosen code with N = 8 until the confirmed current lies within half a step
-of 40 nA. The converter is either a file of counts from a tester or ngspice on the transistor netlist,
-where all readings share one session and one wake and the trim pins are altered between them.
+of 40 nA. The converter is a file of counts from a tester, ngspice on the transistor netlist, where all
+readings share one session and one wake and the trim pins are altered between them, or the real-number
+model in Icarus, where each reading is a conversion of its own after a wake.
 """
 
 import argparse
@@ -411,6 +412,43 @@ class Ngspice:
             self.pipe.close()
 
 
+class Model:
+    """The real-number model and the logic in Icarus, on one parameter file of the die at 27 C and 1.2 V."""
+
+    def __init__(self, root, parameters, folder, seed=1, program="vvp"):
+        self.program = program
+        self.runner = Path(root).resolve() / "build/model/riclock_run.vvp"
+        self.parameters = Path(parameters).resolve()
+        self.folder = Path(folder).resolve()
+        self.seed = seed
+        self.readings = 0
+        if not self.runner.exists():
+            raise TrimError(f"{self.runner} is missing: run make model first")
+        if not self.parameters.exists():
+            raise TrimError(f"no parameter file {self.parameters}")
+
+    def __call__(self, code, periods):
+        self.readings += 1
+        plan = self.folder / f"trim_plan_{self.readings}.txt"
+        conductance = 1 / (TRIM_OHM + SOURCE_OHM)
+        plan.write_text(f"0 {int(math.log2(periods))} {code} {known_current_na() * 1e-9:.6e} 0 {conductance:.6e}\n")
+        command = [self.program, "-n", str(self.runner), f"+parameters={self.parameters}", f"+plan={plan}",
+                   f"+seed={self.seed + self.readings}"]
+        result = subprocess.run(command, cwd=self.folder, capture_output=True, text=True)
+        (self.folder / f"trim_model_{self.readings}.log").write_text(result.stdout + result.stderr)
+        return read_model_count(result.stdout + result.stderr, result.returncode)
+
+
+def read_model_count(text, status=0):
+    """The count of a one-conversion model run, or TrimError on a failed or garbled run."""
+    if status != 0 or re.search(r"(?m)^(FATAL|ERROR|VVP ERROR)", text):
+        raise TrimError(f"the model run failed (exit {status}): {text.strip()[-300:]}")
+    match = re.search(r"(?m)^count_1 = (\S+)$", text)
+    if not match or not re.fullmatch(r"-?\d+", match.group(1)):
+        raise TrimError("the model run printed no count")
+    return int(match.group(1))
+
+
 ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!")
 
 
@@ -430,16 +468,25 @@ def read_draw(text, log="ngspice"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("backend", choices=["ngspice", "file"])
+    parser.add_argument("backend", choices=["ngspice", "file", "model"])
     parser.add_argument("--counts", help="tester counts, a line each: code N count")
     parser.add_argument("--folder", help="where the ngspice session goes (default $SIGNOFF_DIR)")
     parser.add_argument("--options", default="", help="ngspice options added to those of the conversion decks")
+    parser.add_argument("--parameters", help="the model's parameter file of the die at 27 C and 1.2 V")
+    parser.add_argument("--seed", type=int, default=1, help="first noise seed of the model's readings")
     options = parser.parse_args(argv)
     try:
         if options.backend == "file":
             if not options.counts:
                 raise TrimError("the file back end needs --counts")
             trim(CountFile(options.counts))
+            return 0
+        if options.backend == "model":
+            if not options.parameters:
+                raise TrimError("the model back end needs --parameters")
+            folder = Path(options.folder or os.environ.get("SIGNOFF_DIR", "."))
+            folder.mkdir(parents=True, exist_ok=True)
+            trim(Model(Path.cwd(), options.parameters, folder, options.seed))
             return 0
 
         environment = os.environ
