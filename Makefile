@@ -2,6 +2,7 @@ BUILD := build
 RTL := rtl/riclock_logic.sv rtl/riclock_cosim.sv
 LOGIC := $(BUILD)/rtl/riclock_cosim.vvp
 LOGIC_TEST := $(BUILD)/rtl/logic_test.vvp
+MODEL := $(BUILD)/model/riclock_run.vvp
 CONFIG := signoff/riclock.toml
 PYTHON_EXE ?= python3
 export PYTHON_EXE
@@ -9,11 +10,17 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 LAYOUT := $(BUILD)/layout/integrator.gds $(BUILD)/layout/dac.gds
 EXTRACTED := $(BUILD)/extracted/integrator.merged.spice $(BUILD)/extracted/dac.merged.spice
 
-.PHONY: all rtl check layout extract picture demo study crossings mismatch signoff clean
+.PHONY: all rtl model check layout extract picture demo study crossings mismatch records signoff clean
 
-all: rtl
+all: rtl model
 
 rtl: $(LOGIC)
+
+model: $(MODEL)
+
+$(MODEL): rtl/riclock_logic.sv model/riclock_model.sv model/riclock_run.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^
 
 $(LOGIC): $(RTL)
 	mkdir -p $(dir $@)
@@ -45,11 +52,15 @@ picture: $(LAYOUT)
 	$(PYTHON_EXE) layout/picture.py $(BUILD)/layout/integrator.gds doc/integrator_layout.png
 	$(PYTHON_EXE) layout/picture.py $(BUILD)/layout/dac.gds doc/dac_layout.png
 
-check: rtl $(LOGIC_TEST)
+check: rtl model $(LOGIC_TEST)
 	vvp -n $(LOGIC_TEST)
 	python3 -m pytest -q tests
 	tclsh tests/measure.test
 	tclsh tests/merge.test
+	tclsh tests/model.test
+	tclsh tests/logic.test
+	tclsh tests/flow.test
+	tclsh tests/blocks.test
 
 demo: rtl extract
 	signoff sim $(CONFIG) demo --corner tt
@@ -77,7 +88,15 @@ mismatch: rtl extract
 	signoff sim signoff/extra/mismatch.toml trim --corner tt --out $(BUILD)/mismatch/trim > $(BUILD)/mismatch/trim.log 2>&1
 	grep -h '^row' $(BUILD)/mismatch/*.log
 
-signoff: rtl extract
+records: rtl model extract
+	mkdir -p $(BUILD)/records
+	for corner in tt slow fast; do \
+	    signoff sim signoff/extra/records.toml records --corner $$corner --out $(BUILD)/records/$$corner \
+	        > $(BUILD)/records/$$corner.log 2>&1 || true; \
+	done
+	grep -h '_pct =\|trim_code =\|draw' $(BUILD)/records/*.log
+
+signoff: rtl model extract
 	signoff run $(CONFIG)
 
 clean:

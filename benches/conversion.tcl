@@ -211,6 +211,10 @@ proc write_conversions {name cell modes code initial edge {extra {}}} {
 
 # runs the decks side by side, one ngspice thread each, and returns their logs in order
 proc run_decks {args} {
+    return [finish_decks [start_decks {*}$args]]
+}
+
+proc start_decks {args} {
     global root folder
     cd $folder
     file delete $folder/riclock_cosim.vvp
@@ -219,8 +223,14 @@ proc run_decks {args} {
     foreach name $args {
         lappend channels [open "|ngspice -b $name.sp 2>@1" r]
     }
+    return [list $args $channels]
+}
+
+proc finish_decks {started} {
+    global folder
+    lassign $started names channels
     set outputs {}
-    foreach name $args channel $channels {
+    foreach name $names channel $channels {
         set output [read $channel]
         set status [catch {close $channel}]
         set log [open $folder/$name.log w]

@@ -137,6 +137,12 @@ if failed = 0
   let ifs0_na = 1e9*fullscale[0]
   let ifs31_na = 1e9*fullscale[31]
   let src_snk_mismatch_pct = 100*(source_current[16] - sink_current[16])/middle
+  let code = 0
+  while code < 32
+    let code_na = 1e9*fullscale[code]
+    echo "code $&code ifs_na $&code_na"
+    let code = code + 1
+  end
   let idd16_na = 1e9*(idd_source + idd_sink)/2
   let vcm16_mv = 1000*vcm16
   echo "trim_range_pct = $&trim_range_pct"

@@ -1,0 +1,63 @@
+# the model's parameters from block runs at this corner, a trim on the model at 27 C, then its rows
+
+source benches/blocks.tcl
+source benches/model_run.tcl
+
+set folder $env(SIGNOFF_DIR)
+set sweep_periods 2
+set small_periods 4
+set sensor_conductance [expr {1 / 334e3}]
+
+# block runs at the corner and at the tester's conditions on the same die
+set corner [block_parameters $folder/blocks_corner corner]
+write_parameters $folder/corner.txt $corner
+if {$env(SIGNOFF_TEMP) == 27 && $env(SIGNOFF_VDD) == 1.2} {
+    file copy -force $folder/corner.txt $folder/trim.txt
+} else {
+    write_parameters $folder/trim.txt [block_parameters $folder/blocks_trim trim]
+}
+
+foreach {name key scale} {
+    cap_pf cap_f 1e12  ota_gain_db ota_gain 0  ota_fu_mhz ota_fu_hz 1e-6  ota_offset_mv ota_offset_v 1e3
+    threshold_mv comp_threshold_v 1e3  hysteresis_mv comp_hysteresis_v 1e3  delay_ns comp_delay_s 1e9
+    swap_rise_fc swap_rise_c 1e15  swap_fall_fc swap_fall_c 1e15  isrc16_na isrc_16 1e9  isnk16_na isnk_16 1e9
+} {
+    set value [dict get $corner $key]
+    if {$scale == 0} {
+        set value [expr {20 * log10($value)}]
+    } else {
+        set value [expr {$value * $scale}]
+    }
+    puts [format "param_%s = %.4g" $name $value]
+}
+
+set code [trim_model $folder/trim $folder/trim.txt]
+puts "trim_code = $code"
+
+# phase sweep at 30 nA through the 333 kohm cell's conductance
+set phases {}
+for {set phase -180} {$phase <= 180} {incr phase 10} {
+    lappend phases $phase
+}
+set counts [run_model $folder sweep $folder/corner.txt \
+    [phase_conversions 30e-9 $sweep_periods $code $sensor_conductance $phases]]
+set reals {}
+set imaginaries {}
+foreach {real imaginary} $counts {
+    lappend reals $real
+    lappend imaginaries $imaginary
+}
+foreach phase $phases real $reals imaginary $imaginaries {
+    puts [format "sweep %4d deg real %4d imaginary %4d error_pct %.3f" $phase $real $imaginary \
+        [magnitude_error_pct $real $imaginary 30e-9 $sweep_periods]]
+}
+puts [format "sweep_err_pct = %.3f" [sweep_error_pct $reals $imaginaries 30e-9 $sweep_periods]]
+
+# 1 nA over 16 periods
+lassign [run_model $folder small $folder/corner.txt \
+    [phase_conversions 1e-9 $small_periods $code $sensor_conductance 0]] real imaginary
+set amplitude [amplitude_read $real $imaginary $small_periods]
+puts "small_real_count = $real"
+puts "small_imaginary_count = $imaginary"
+puts [format "small_read_na = %.4f" [expr {$amplitude * 1e9}]]
+puts [format "small_err_na = %.4f" [expr {abs($amplitude - 1e-9) * 1e9}]]
