@@ -67,8 +67,11 @@ signoff/pending.
      - A stopped clock or a reset slipped the stimulus phase.
      - serious
      - sync is the contract with the stimulus, which restarts from it.
-     - Logic test (sync rises on the first edge after reset). conv at typical, each run woken after
-       37.3 us of sleep: sync 0.004 degrees from the stimulus's zero crossing.
+     - Logic test (sync rises on the first edge after reset). Logic bench: rst_n asserted inside a
+       window, a clock stop of 37.3 us and a sleep, each followed by a conversion whose sync lies on
+       the sine's upward zero crossing within 0.01 ns and whose count is within 2 of the model's
+       expected value. conv at typical, each run woken after 37.3 us of sleep: sync 0.004 degrees
+       from the stimulus's zero crossing.
    * - 8
      - One wake gave only one of the two wake counts.
      - serious
@@ -126,7 +129,10 @@ signoff/pending.
      - Back-to-back conversions carried residue into the next.
      - serious
      - Every window opens at p = 0 after a start, with the capacitor emptied in the gap.
-     - Logic bench case is open (logic bench not built).
+     - Logic bench (tests/logic_bench.sv, signoff sim of the logic bench): a start on the edge where
+       a window closes is ignored and done and the count hold, a start while busy is ignored and the
+       conversion keeps its mode and periods, and every window opens at p = 0 after a gap; 0 failures
+       in 183,314 checks.
    * - 17
      - A mismatch sigma of 3% left slow dies out of reach.
      - serious

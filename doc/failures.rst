@@ -370,3 +370,24 @@ of the 15 took a third reading, 2,561 cycles in place of 1,409. A count that is 
 constant per window points at a charge left on the integrating capacitor when the window opens or at
 a cycle lost at a window's edge; it is not yet traced. Removing it at its cause would save about 40%
 of the trims' cycles.
+
+Logic power
+-----------
+
+The routed logic takes 4.65 uW at 1.28 MHz by the flow bench (typical library, the activity of a
+running conversion), against the plan's 1.4 uW, so the analog blocks' 6.18 uW and the logic come to
+10.8 uW against the specification's 10 uW. The clock takes 3.9 uW of it: 0.94 uW in the clock tree and
+2.9 uW in the clock pins of the 44 flip-flops, whatever the data does. OpenSTA's default activity gave
+6.1 uW and was not used, because it leaves the phase counter idle and toggles the count's top bits every
+cycle. Not yet mended: gating the clocks of the registers that load once a conversion and of the count
+outside the window is the next step. The goal active_power_with_logic_uw stands in signoff/pending.
+
+Model's phase sweep at the slow corner
+--------------------------------------
+
+The model trims at 27 C and 1.2 V on the slow process and is read at 0 C and 1.08 V. Its block runs
+give a full scale at code 16 of 35.69 nA at the trim condition and 34.69 nA at the corner, 2.8% lower,
+and a comparator threshold of 7.2 mV and 8.6 mV. The sweep's counts so read up to 1.83% of full scale
+high (100 degrees, N = 4) against 1.5%, while the typical corner reads 0.63%. This is the full-scale
+drift of the design review's finding 23, which the model shows at its cause (the DAC chain against the
+trim condition). model_sweep stands in signoff/pending until that drift is removed.
