@@ -41,17 +41,7 @@ for {set phase -180} {$phase <= 180} {incr phase 10} {
 }
 set counts [run_model $folder sweep $folder/corner.txt \
     [phase_conversions 30e-9 $sweep_periods $code $sensor_conductance $phases]]
-set reals {}
-set imaginaries {}
-foreach {real imaginary} $counts {
-    lappend reals $real
-    lappend imaginaries $imaginary
-}
-foreach phase $phases real $reals imaginary $imaginaries {
-    puts [format "sweep %4d deg real %4d imaginary %4d error_pct %.3f" $phase $real $imaginary \
-        [magnitude_error_pct $real $imaginary 30e-9 $sweep_periods]]
-}
-puts [format "sweep_err_pct = %.3f" [sweep_error_pct $reals $imaginaries 30e-9 $sweep_periods]]
+puts [format "sweep_err_pct = %.3f" [report_sweep $phases $counts 30e-9 $sweep_periods]]
 
 # 1 nA over 16 periods
 lassign [run_model $folder small $folder/corner.txt \

@@ -89,6 +89,21 @@ proc amplitude_read {real imaginary periods} {
     return [expr {hypot($real, $imaginary) * acos(-1) / 2 * $model_fullscale / [window_cycles $periods]}]
 }
 
+# prints each phase of a sweep of real and imaginary counts and returns the worst magnitude error
+proc report_sweep {phases counts amplitude periods} {
+    set reals {}
+    set imaginaries {}
+    foreach {real imaginary} $counts {
+        lappend reals $real
+        lappend imaginaries $imaginary
+    }
+    foreach phase $phases real $reals imaginary $imaginaries {
+        puts [format "sweep %4d deg real %5d imaginary %5d error_pct %.3f" $phase $real $imaginary \
+            [magnitude_error_pct $real $imaginary $amplitude $periods]]
+    }
+    return [sweep_error_pct $reals $imaginaries $amplitude $periods]
+}
+
 proc phase_conversions {amplitude periods code conductance phases} {
     set conversions {}
     foreach phase $phases {

@@ -44,18 +44,9 @@ set phases {}
 for {set phase -180} {$phase <= 180} {incr phase 5} {
     lappend phases $phase
 }
-set reals {}
-set imaginaries {}
-foreach {real imaginary} [run_model $folder sweep $folder/corner.txt \
-        [phase_conversions 30e-9 $periods $code $sensor_conductance $phases]] {
-    lappend reals $real
-    lappend imaginaries $imaginary
-}
-foreach phase $phases real $reals imaginary $imaginaries {
-    puts [format "sweep %4d deg real %5d imaginary %5d error_pct %.3f" $phase $real $imaginary \
-        [magnitude_error_pct $real $imaginary 30e-9 $periods]]
-}
-puts [format "sweep_fine_err_pct = %.3f" [sweep_error_pct $reals $imaginaries 30e-9 $periods]]
+set counts [run_model $folder sweep $folder/corner.txt \
+    [phase_conversions 30e-9 $periods $code $sensor_conductance $phases]]
+puts [format "sweep_fine_err_pct = %.3f" [report_sweep $phases $counts 30e-9 $periods]]
 
 # the production trim on each draw at the tester's conditions, its full scale then read at this corner
 expr {srand(20261224)}
