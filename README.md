@@ -40,6 +40,33 @@ its reason.
 | reference_startup (us) | 50 | 25.4 | 28.5 | 23.2 | met |
 | DAC settled within 0.5% after enable (us, startup bench) | 50 (plan) | 50.08 | 50.08 | 50.08 | printed |
 
+### Model, logic and flow
+
+The model, agree, logic and flow benches are new since that CI run. Their figures below come from
+`signoff sim` of each bench on the tree of this change, before its CI run (model: make records and
+the model bench at each corner; agree at typical). The model's figures are labelled "model", the agree
+bench compares the model with the whole circuit on the extracted integrator and DAC, and the logic's
+figures are from RTL simulation in Icarus and from the stock OpenROAD flow.
+
+| Row | Limit | tt | slow | fast | Source | Status |
+|---|---|---|---|---|---|---|
+| model_sweep (% FS, N = 4 after the model's trim) | 1.5 | 0.631 | 1.771 | 1.262 | model | pending at slow |
+| small_signal (nA, 1 nA over 16 periods, stretch) | 0.1 | 0.111 | 0.111 | 0.120 | model | printed |
+| model_agreement (% FS, code 16, N = 4) | 1 | 0 (236 and 236) | | | model against extracted | met at tt |
+| logic_bench (failures of 183,314 checks) | 0 | 0 | | | RTL | met |
+| logic_reset (unknown output bits of 2,242 checks) | 0 | 0 | | | RTL | met |
+| flow_routed (violations) | 0 | 0 | | | flow | met |
+| flow_setup (ns, worst of slow and fast, 5% derate) | 0 | 155.5 | | | flow | met |
+| flow_hold (ns, worst of slow and fast, 5% derate) | 0 | 0.193 | | | flow | met |
+| logic_power (uW, stretch) | 4 | 4.65 | | | flow | printed |
+| active_power_with_logic_uw (goal, uW) | 10 | 10.8 | | | conv and flow | pending |
+
+At the slow corner the model, trimmed at 27 C and 1.2 V, finds the full scale 2.8% lower at 0 C and
+1.08 V, the drift of the design review's finding 23, so its counts read up to 1.8% of full scale high.
+The routed logic takes 4.65 uW, mostly in its clock, against the plan's 1.4 uW (doc/failures.rst,
+Logic power). doc/datasheet.rst is the datasheet, with the model, its parameters and the long records
+of `make records`.
+
 At slow and fast the conv bench gave no figure: the resistor deck at slow stopped with time step too
 small at 704.1 us (at 595.5 us in the CI run of d8c6bfb, whose deck converted real, imaginary, real)
 and the trim inside conv at fast at 313.1 us. In the trim bench slow sample 1
@@ -174,6 +201,8 @@ every device its own guard ring.
     make study    # virtual ground and overload studies at the slow corner, after a trim
     make crossings  # each block's shortest bench at the crossings, results in doc/corners.rst
     make mismatch   # 50 dac samples and 10 trims at typical, results in doc/corners.rst
+    make model      # the logic and the real-number model in Icarus, build/model/riclock_run.vvp
+    make records    # the model's long records at the three corners (linearity, phase sweep, 200 trims)
 
 `make demo` prints the two counts, the conductance and susceptance they give and the cell's own. At
 typical (schematic, before the layouts) it read 104 and 78 against 102.3 and 75.9 expected at 40 nA, so 2.553 and 1.914 uS against the
