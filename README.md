@@ -151,6 +151,13 @@ the settings and the trim that were tried, and signoff/pending lists ci_time. Th
 run with the merged extracted DAC (25.6 CPU minutes for its 5 samples at typical, signoff sim on
 08aecd0).
 
+The agree bench adds one whole-circuit conversion a corner: wake, init and N = 4 at code 16, 642
+cycles. At typical (signoff sim on the tree that added it, with two model benches running beside it)
+it took 67,239 points in 578 s, 105 points and 0.90 s a cycle. The model bench's block runs take 180 to
+230 CPU seconds a condition, two conditions at slow and fast and one at typical, and its Icarus runs
+(the model's trim, 37 phases and the small signal) about 20 s. The logic bench takes 15 s and the flow
+bench about 240 s on two cores.
+
 ## Layout
 
 The integrator and the DAC are drawn in Magic from the kit's device generators, one Tcl script each
