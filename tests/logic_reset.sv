@@ -71,18 +71,19 @@ module logic_reset;
     end
 
     // running clock: reset, release, then reset again inside a conversion
+    task automatic running_cycles(input int cycles);
+        repeat (cycles) begin
+            @(negedge clk_running);
+            check_known("running", outputs_running);
+        end
+    endtask
+
     task automatic run_running;
         int wait_limit;
         #1 check_known("running", outputs_running);
-        repeat (20) begin
-            @(negedge clk_running);
-            check_known("running", outputs_running);
-        end
+        running_cycles(20);
         rst_running = 1'b1;
-        repeat (RUN_CYCLES) begin
-            @(negedge clk_running);
-            check_known("running", outputs_running);
-        end
+        running_cycles(RUN_CYCLES);
         wait_limit = 300;
         while (outputs_running[20] !== 1'b1 && wait_limit > 0) begin
             @(negedge clk_running);
@@ -92,15 +93,9 @@ module logic_reset;
         repeat (30) @(negedge clk_running);
         #200 rst_running = 1'b0;
         #1 check_known("running", outputs_running);
-        repeat (5) begin
-            @(negedge clk_running);
-            check_known("running", outputs_running);
-        end
+        running_cycles(5);
         rst_running = 1'b1;
-        repeat (RUN_CYCLES) begin
-            @(negedge clk_running);
-            check_known("running", outputs_running);
-        end
+        running_cycles(RUN_CYCLES);
     endtask
 
     // stopped clock: asleep for 37.3 us, then clock and release together
