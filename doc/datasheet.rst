@@ -245,9 +245,9 @@ corner (make records, model), drawn by ``tclsh doc/plots.tcl sweep`` from the re
 
 .. image:: fullscale_code.png
 
-Full-scale current against trim code at the three corners (dac bench, extracted DAC, first mismatch
-sample of each corner in the CI run named in the README), drawn by ``tclsh doc/plots.tcl dac`` from
-that run's logs.
+Full-scale current against trim code at the three corners, untrimmed and without mismatch (dac bench,
+extracted DAC, corner's own supply and temperature, CI run of the tree that added the datasheet), drawn
+by ``tclsh doc/plots.tcl dac`` from that run's logs. Code 16 reads 41.39, 34.69 and 48.84 nA.
 
 .. image:: integrator_layout.png
 
