@@ -104,10 +104,11 @@ integrator phase margin (deg)                   60 min  75.7         75.0       
 reference settled after enable (us)             50      25.4         28.5         23.2         schematic
 phase sweep, worst magnitude error (% FS)       1.5     0.631        1.771        1.262        model
 1 nA over 16 periods, amplitude error (nA)      0.1     0.111        0.111        0.120        model
-model against transistors, code 16 (% FS)       1       0                                      model, extr.
+model against transistors, code 16 (% FS)       1       0            0            stopped      model, extr.
 =============================================== ======= ============ ============ ============ ===============
 
-At slow and fast the whole-circuit conversions stopped with time step too small in that CI run, so the
+The agree figures are from the CI run of dc8865f, whose conversion at fast stopped at 343.2 us. At
+slow and fast the whole-circuit conversions stopped with time step too small in that CI run, so the
 count rows have no figure there (signoff/pending). The trimmed full scale at slow is 0.01% inside its
 limit on its worst sample, and the model at slow shows why: it finds the full scale 2.8% lower at 0 C
 and 1.08 V than at the trim condition.

@@ -44,7 +44,7 @@ its reason.
 
 The model, agree, logic and flow benches are new since that CI run. Their figures below come from
 `signoff sim` of each bench on the tree of this change, before its CI run (model: make records and
-the model bench at each corner; agree at typical). The model's figures are labelled "model", the agree
+the model bench at each corner), and the agree figures from the CI run of dc8865f. The model's figures are labelled "model", the agree
 bench compares the model with the whole circuit on the extracted integrator and DAC, and the logic's
 figures are from RTL simulation in Icarus and from the stock OpenROAD flow.
 
@@ -52,7 +52,7 @@ figures are from RTL simulation in Icarus and from the stock OpenROAD flow.
 |---|---|---|---|---|---|---|
 | model_sweep (% FS, N = 4 after the model's trim) | 1.5 | 0.631 | 1.771 | 1.262 | model | pending at slow |
 | small_signal (nA, 1 nA over 16 periods, stretch) | 0.1 | 0.111 | 0.111 | 0.120 | model | printed |
-| model_agreement (% FS, code 16, N = 4) | 1 | 0 (236 and 236) | | | model against extracted | met at tt |
+| model_agreement (% FS, code 16, N = 4) | 1 | 0 (236 and 236) | 0 (280 and 280) | stopped | model against extracted | pending at fast |
 | logic_bench (failures of 183,314 checks) | 0 | 0 | | | RTL | met |
 | logic_reset (unknown output bits of 2,242 checks) | 0 | 0 | | | RTL | met |
 | flow_routed (violations) | 0 | 0 | | | flow | met |
