@@ -9,13 +9,7 @@ set small_periods 4
 set sensor_conductance [expr {1 / 334e3}]
 
 # block runs at the corner and at the tester's conditions on the same die
-set corner [block_parameters $folder/blocks_corner corner]
-write_parameters $folder/corner.txt $corner
-if {$env(SIGNOFF_TEMP) == 27 && $env(SIGNOFF_VDD) == 1.2} {
-    file copy -force $folder/corner.txt $folder/trim.txt
-} else {
-    write_parameters $folder/trim.txt [block_parameters $folder/blocks_trim trim]
-}
+lassign [die_parameters $folder] corner
 
 foreach {name key scale} {
     cap_pf cap_f 1e12  ota_gain_db ota_gain 0  ota_fu_mhz ota_fu_hz 1e-6  ota_offset_mv ota_offset_v 1e3
@@ -35,10 +29,7 @@ set code [trim_model $folder/trim $folder/trim.txt]
 puts "trim_code = $code"
 
 # phase sweep at 30 nA through the 333 kohm cell's conductance
-set phases {}
-for {set phase -180} {$phase <= 180} {incr phase 10} {
-    lappend phases $phase
-}
+set phases [phase_steps 10]
 set counts [run_model $folder sweep $folder/corner.txt \
     [phase_conversions 30e-9 $sweep_periods $code $sensor_conductance $phases]]
 puts [format "sweep_err_pct = %.3f" [report_sweep $phases $counts 30e-9 $sweep_periods]]

@@ -172,3 +172,25 @@ proc worst_magnitude {values} {
     }
     return $worst
 }
+
+# block runs of the die at the corner and at the tester's conditions, which are one and the same at typical
+proc die_parameters {folder} {
+    global env
+    set corner [block_parameters $folder/blocks_corner corner]
+    if {$env(SIGNOFF_TEMP) == 27 && $env(SIGNOFF_VDD) == 1.2} {
+        set tester $corner
+    } else {
+        set tester [block_parameters $folder/blocks_trim trim]
+    }
+    write_parameters $folder/corner.txt $corner
+    write_parameters $folder/trim.txt $tester
+    return [list $corner $tester]
+}
+
+proc phase_steps {step} {
+    set phases {}
+    for {set phase -180} {$phase <= 180} {incr phase $step} {
+        lappend phases $phase
+    }
+    return $phases
+}

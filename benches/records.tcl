@@ -14,14 +14,7 @@ set sensor_conductance [expr {1 / 334e3}]
 set fullscale_sigma 0.0183
 set threshold_sigma 0.003
 
-set corner [block_parameters $folder/blocks_corner corner]
-write_parameters $folder/corner.txt $corner
-if {$env(SIGNOFF_TEMP) == 27 && $env(SIGNOFF_VDD) == 1.2} {
-    set tester $corner
-} else {
-    set tester [block_parameters $folder/blocks_trim trim]
-}
-write_parameters $folder/trim.txt $tester
+lassign [die_parameters $folder] corner tester
 set code [trim_model $folder/trim $folder/trim.txt]
 puts "trim_code = $code"
 
@@ -40,10 +33,7 @@ foreach amplitude $amplitudes count [run_model $folder linearity $folder/corner.
 puts [format "linearity_err_pct = %.3f" $worst]
 
 # phase every 5 degrees at 30 nA
-set phases {}
-for {set phase -180} {$phase <= 180} {incr phase 5} {
-    lappend phases $phase
-}
+set phases [phase_steps 5]
 set counts [run_model $folder sweep $folder/corner.txt \
     [phase_conversions 30e-9 $periods $code $sensor_conductance $phases]]
 puts [format "sweep_fine_err_pct = %.3f" [report_sweep $phases $counts 30e-9 $periods]]

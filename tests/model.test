@@ -30,6 +30,10 @@ test report-sweep {a sweep's counts paired by phase, worst returned} -body {
     format %.3f [report_sweep {0 90} {122 0 1 120} 30e-9 1]
 } -output "sweep    0 deg real   122 imaginary     0 error_pct 0.090\nsweep   90 deg real     1 imaginary   120 error_pct 0.870\n" -result 0.870
 
+test phase-steps {every 90 degrees from -180 to +180, both ends included} -body {
+    phase_steps 90
+} -result {-180 -90 0 90 180}
+
 test sweep-unpaired {a sweep with an imaginary count missing fails} -body {
     sweep_error_pct {122 120} {0} 30e-9 1
 } -returnCodes error -match glob -result {*as many imaginary*}
