@@ -98,7 +98,7 @@ trimmed full scale against 40 nA (%)            3       0.03-1.29    2.42-2.99  
 trim reach, smaller side (%)                    25 min  26.09        26.15        25.93        extracted
 largest trim step (%)                           2       1.857        1.871        1.801        extracted
 active power, analog blocks (uW)                10      6.18                                   extracted
-active power with the logic (uW)                10      10.8                                   extracted, flow
+active power with the logic (uW)                10      8.9                                    extracted, flow
 power-down current (nA)                         100                               67.8         schematic
 integrator phase margin (deg)                   60 min  75.7         75.0         72.8         extracted
 reference settled after enable (us)             50      25.4         28.5         23.2         schematic
@@ -163,7 +163,7 @@ Block                               Area (um2)   Source
 =================================== ============ ===============================================
 integrator with OTA                 15,264       drawn, signoff/integrator.toml
 dac                                 41,032       drawn, signoff/dac.toml
-logic (core of the routed block)    12,207       flow bench, 336 cells
+logic (core of the routed block)    11,482       flow bench, 319 cells
 reference, comparator               not drawn
 =================================== ============ ===============================================
 

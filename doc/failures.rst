@@ -379,8 +379,15 @@ running conversion), against the plan's 1.4 uW, so the analog blocks' 6.18 uW an
 10.8 uW against the specification's 10 uW. The clock takes 3.9 uW of it: 0.94 uW in the clock tree and
 2.9 uW in the clock pins of the 44 flip-flops, whatever the data does. OpenSTA's default activity gave
 6.1 uW and was not used, because it leaves the phase counter idle and toggles the count's top bits every
-cycle. Not yet mended: gating the clocks of the registers that load once a conversion and of the count
-outside the window is the next step. The goal active_power_with_logic_uw stands in signoff/pending.
+cycle.
+
+Fix: three latch-based clock gates, mapped to the library's integrated clock gate (sg13g2_lgcp_1). The
+17 control registers take the clock only at a start and at a period boundary, the count's low four bits
+only at a start and inside the window, and its top twelve bits only on a carry or borrow out of the low
+four, about one cycle in sixteen. In a window 15.5 flip-flops of 44 are clocked on average. The flow
+bench then read 2.77 uW (0.95 uW in the clock tree and gates), with the control registers held in their
+window state (busy and win high) so that the gates pass the clock in proportion to their enables, and
+the goal reads 8.9 uW. The logic bench and the reset test gave the same results on the gated RTL.
 
 Model's phase sweep at the slow corner
 --------------------------------------

@@ -8,6 +8,9 @@ export VERILOG_FILES = rtl/riclock_logic.sv
 export SDC_FILE = flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# the logic's clock gates map to the library's integrated clock gate
+export VERILOG_DEFINES = -D OPENROAD_CLKGATE
+
 # repair both library corners
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib

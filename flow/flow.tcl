@@ -116,25 +116,30 @@ foreach corner {slow fast} {
 # toggles once in 2^k cycles, d about every cycle near mid-scale, the control registers about
 # never) and OpenSTA propagates these through the gates. Its default activity is not used
 # because its propagation around the counters' feedback leaves the phase counter idle and
-# toggles the top count bits every cycle. The clock tree and the flip-flops' clock pins are
-# most of the figure and do not depend on the activity.
+# toggles the top count bits every cycle. The control registers are also given their state in
+# a window (busy and win high), because the clock gates pass the clock in proportion to the
+# probability of their enables.
 set typical {
-    set_power_activity -input -activity 0
-    set_power_activity -input_ports d -activity 1
+    set_power_activity -input -activity 0 -duty 0
+    set_power_activity -input_ports d -activity 1 -duty 0.5
     foreach pin [get_pins */Q] {
         set name [get_full_name $pin]
         if {![regexp {^([a-z_]+)(?:\\?\[(\d+)\\?\])?\$} $name -> register bit]} {
             error "no register name in $name"
         }
+        set duty 0.5
         switch $register {
-            count - phase {set activity [expr {1.0 / (1 << $bit)}]}
+            count_low - phase {set activity [expr {1.0 / (1 << $bit)}]}
+            count_high {set activity [expr {1.0 / (16 << $bit)}]}
             periods_left {set activity [expr {1.0 / (128 << $bit)}]}
             phi - sync {set activity [expr {2.0 / 128}]}
             d_sampled {set activity 1}
-            armed - busy - done - init - win - mode_held - periods_held {set activity 0}
+            armed - done - init {set activity 0; set duty 0}
+            busy - win {set activity 0; set duty 1}
+            mode_held - periods_held {set activity 0}
             default {error "no stated activity for $name"}
         }
-        set_power_activity -pins $pin -activity $activity
+        set_power_activity -pins $pin -activity $activity -duty $duty
     }
     report_power -digits 4
 

@@ -29,6 +29,14 @@ module riclock_logic (
     logic        d_sampled;
     logic        window_opens;
     logic        window_closes;
+    logic        clear;
+    logic        up;
+    logic        carry;
+    logic [3:0]  count_low;
+    logic [11:0] count_high;
+    logic        control_clk;
+    logic        count_low_clk;
+    logic        count_high_clk;
 
     assign phase_next = phase + 7'd1;
 
@@ -66,10 +74,33 @@ module riclock_logic (
     end
 
     // conversion window
+    assign clear         = start && !busy;
     assign window_opens  = armed && !win && phase_next == 7'd0;
     assign window_closes = win && phase_next == 7'd0 && periods_left == 8'd1;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    // clock gates
+    // The control registers change only at a start and at period boundaries, and the count's top twelve bits
+    // only on a carry or borrow out of its low four, so each group takes its clock only then. The gated
+    // clocks carry most of the flip-flops, whose clock pins were three quarters of the logic's power.
+    riclock_clock_gate control_gate (
+        .clk       (clk),
+        .enable    (clear || window_opens || (win && phase_next == 7'd0)),
+        .gated_clk (control_clk)
+    );
+
+    riclock_clock_gate count_low_gate (
+        .clk       (clk),
+        .enable    (clear || win),
+        .gated_clk (count_low_clk)
+    );
+
+    riclock_clock_gate count_high_gate (
+        .clk       (clk),
+        .enable    (clear || (win && carry)),
+        .gated_clk (count_high_clk)
+    );
+
+    always_ff @(posedge control_clk or negedge rst_n) begin
         if (!rst_n) begin
             armed        <= 1'b0;
             win          <= 1'b0;
@@ -78,31 +109,74 @@ module riclock_logic (
             mode_held    <= MODE_REAL;
             periods_held <= 3'd0;
             periods_left <= 8'd0;
-            count        <= 16'sd0;
-        end else begin
-            if (win)
-                count <= (phi ~^ d_sampled) ? count + 16'sd1 : count - 16'sd1;
-
-            if (start && !busy) begin
-                armed        <= 1'b1;
-                busy         <= 1'b1;
-                done         <= 1'b0;
-                mode_held    <= mode;
-                periods_held <= periods;
-                count        <= 16'sd0;
-            end else if (window_opens) begin
-                armed        <= 1'b0;
-                win          <= 1'b1;
-                periods_left <= 8'd1 << periods_held;
-            end else if (win && phase_next == 7'd0) begin
-                periods_left <= periods_left - 8'd1;
-                if (window_closes) begin
-                    win  <= 1'b0;
-                    busy <= 1'b0;
-                    done <= 1'b1;
-                end
+        end else if (clear) begin
+            armed        <= 1'b1;
+            busy         <= 1'b1;
+            done         <= 1'b0;
+            mode_held    <= mode;
+            periods_held <= periods;
+        end else if (window_opens) begin
+            armed        <= 1'b0;
+            win          <= 1'b1;
+            periods_left <= 8'd1 << periods_held;
+        end else if (win && phase_next == 7'd0) begin
+            periods_left <= periods_left - 8'd1;
+            if (window_closes) begin
+                win  <= 1'b0;
+                busy <= 1'b0;
+                done <= 1'b1;
             end
         end
     end
+
+    // count, up when d agrees with phi
+    assign up    = phi ~^ d_sampled;
+    assign carry = up ? count_low == 4'hf : count_low == 4'h0;
+    assign count = {count_high, count_low};
+
+    always_ff @(posedge count_low_clk or negedge rst_n) begin
+        if (!rst_n)
+            count_low <= 4'd0;
+        else if (clear)
+            count_low <= 4'd0;
+        else
+            count_low <= up ? count_low + 4'd1 : count_low - 4'd1;
+    end
+
+    always_ff @(posedge count_high_clk or negedge rst_n) begin
+        if (!rst_n)
+            count_high <= 12'd0;
+        else if (clear)
+            count_high <= 12'd0;
+        else
+            count_high <= up ? count_high + 12'd1 : count_high - 12'd1;
+    end
+
+endmodule
+
+// Latch-based clock gate: the enable is taken while clk is low, so the gated clock has no glitch.
+// Synthesis maps it to the library's integrated clock gate through the flow's OPENROAD_CLKGATE cell.
+module riclock_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+    OPENROAD_CLKGATE gate (
+        .CK  (clk),
+        .E   (enable),
+        .GCK (gated_clk)
+    );
+`else
+    logic enable_latched;
+
+    always_latch begin
+        if (!clk)
+            enable_latched = enable;
+    end
+
+    assign gated_clk = clk && enable_latched;
+`endif
 
 endmodule

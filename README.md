@@ -56,15 +56,15 @@ figures are from RTL simulation in Icarus and from the stock OpenROAD flow.
 | logic_bench (failures of 183,314 checks) | 0 | 0 | | | RTL | met |
 | logic_reset (unknown output bits of 2,242 checks) | 0 | 0 | | | RTL | met |
 | flow_routed (violations) | 0 | 0 | | | flow | met |
-| flow_setup (ns, worst of slow and fast, 5% derate) | 0 | 155.5 | | | flow | met |
-| flow_hold (ns, worst of slow and fast, 5% derate) | 0 | 0.193 | | | flow | met |
-| logic_power (uW, stretch) | 4 | 4.65 | | | flow | printed |
-| active_power_with_logic_uw (goal, uW) | 10 | 10.8 | | | conv and flow | pending |
+| flow_setup (ns, worst of slow and fast, 5% derate) | 0 | 155.1 | | | flow | met |
+| flow_hold (ns, worst of slow and fast, 5% derate) | 0 | 0.196 | | | flow | met |
+| logic_power (uW, stretch) | 4 | 2.77 | | | flow | met |
+| active_power_with_logic_uw (goal, uW) | 10 | 8.9 | | | conv and flow | met |
 
 At the slow corner the model, trimmed at 27 C and 1.2 V, finds the full scale 2.8% lower at 0 C and
 1.08 V, the drift of the design review's finding 23, so its counts read up to 1.8% of full scale high.
-The routed logic takes 4.65 uW, mostly in its clock, against the plan's 1.4 uW (doc/failures.rst,
-Logic power). doc/datasheet.rst is the datasheet, with the model, its parameters and the long records
+The routed logic takes 2.77 uW with its count and control registers on gated clocks, against 4.65 uW
+without the gates and the plan's 1.4 uW (doc/failures.rst, Logic power). doc/datasheet.rst is the datasheet, with the model, its parameters and the long records
 of `make records`.
 
 At slow and fast the conv bench gave no figure: the resistor deck at slow stopped with time step too
