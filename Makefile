@@ -8,6 +8,7 @@ PYTHON_EXE ?= python3
 export PYTHON_EXE
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := $(BUILD)/layout/integrator.gds $(BUILD)/layout/dac.gds
+VENV := $(BUILD)/venv
 EXTRACTED := $(BUILD)/extracted/integrator.merged.spice $(BUILD)/extracted/dac.merged.spice
 
 .PHONY: all rtl model check layout extract picture demo study crossings mismatch records signoff clean
@@ -32,12 +33,17 @@ $(LOGIC_TEST): rtl/riclock_logic.sv tests/logic_test.sv
 
 layout: $(LAYOUT)
 
+# Magic's output goes to a log beside the layout, and its tail to the console when it fails
 $(BUILD)/layout/integrator.gds: layout/integrator.tcl layout/extblock.py
-	$(MAGIC) layout/integrator.tcl
+	mkdir -p $(dir $@)
+	$(MAGIC) layout/integrator.tcl < /dev/null > $(BUILD)/layout/integrator.log 2>&1 || \
+		{ tail -n 30 $(BUILD)/layout/integrator.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
 $(BUILD)/layout/dac.gds: layout/dac.tcl layout/rhigh_marks.py
-	$(MAGIC) layout/dac.tcl < /dev/null
+	mkdir -p $(dir $@)
+	$(MAGIC) layout/dac.tcl < /dev/null > $(BUILD)/layout/dac.log 2>&1 || \
+		{ tail -n 30 $(BUILD)/layout/dac.log; exit 1; }
 
 # Magic's extraction through signoff, then each group of parallel fingers as one device, which the
 # whole-circuit benches simulate in about half the time (layout/merge.tcl); the block's own
@@ -52,9 +58,14 @@ picture: $(LAYOUT)
 	$(PYTHON_EXE) layout/picture.py $(BUILD)/layout/integrator.gds doc/integrator_layout.png
 	$(PYTHON_EXE) layout/picture.py $(BUILD)/layout/dac.gds doc/dac_layout.png
 
-check: rtl model $(LOGIC_TEST)
+# the tests' own python environment, so that make check needs no set-up on a fresh machine
+$(VENV)/bin/pytest:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet pytest==9.2.0
+
+check: rtl model $(LOGIC_TEST) $(VENV)/bin/pytest
 	vvp -n $(LOGIC_TEST)
-	python3 -m pytest -q tests
+	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
 	tclsh tests/measure.test
 	tclsh tests/merge.test
 	tclsh tests/model.test
