@@ -98,6 +98,29 @@ proc read_trim {output} {
     return [dict create code $code draw_uv $draw cycles $cycles readings $readings]
 }
 
+# The N = 1 reading's unit current against that of the last confirmation, in %, each by the trim's
+# law I_FS = I_u (42 + code), so the two readings may be at different codes.
+proc estimate_error_pct {readings} {
+    if {[llength $readings] < 2} {
+        error "an estimate and a confirmation are needed, [llength $readings] readings were given"
+    }
+    set units {}
+    foreach reading [list [lindex $readings 0] [lindex $readings end]] {
+        foreach key {code ifs_na} {
+            if {![dict exists $reading $key] || ![string is double -strict [dict get $reading $key]]} {
+                error "a reading has no $key: $reading"
+            }
+        }
+        set ifs [dict get $reading ifs_na]
+        if {$ifs <= 0} {
+            error "a reading's full scale is not positive: $reading"
+        }
+        lappend units [expr {$ifs / (42 + [dict get $reading code])}]
+    }
+    lassign $units estimate confirmed
+    return [expr {100.0 * ($estimate - $confirmed) / $confirmed}]
+}
+
 # sink and source currents of the full-scale run, each with the comparator parked at its level
 proc read_fullscale {output} {
     global vdd

@@ -35,6 +35,14 @@ foreach reading [dict get $trim_output readings] {
     puts [format "reading_%d_ifs_na = %.3f" $index [dict get $reading ifs_na]]
     puts [format "reading_%d_residue_pct = %.2f" $index [dict get $reading residue_pct]]
 }
+set readings [dict get $trim_output readings]
+if {[catch {estimate_error_pct $readings} estimate_pct]} {
+    fail $estimate_pct
+}
+puts [format "estimate_ifs_na = %.3f" [dict get [lindex $readings 0] ifs_na]]
+puts [format "confirmed_ifs_na = %.3f" [dict get [lindex $readings end] ifs_na]]
+puts [format "estimate_err_pct = %.3f" $estimate_pct]
+puts "readings = [llength $readings]"
 puts [format "isnk_na = %.3f" [expr {[dict get $found i_sink] * 1e9}]]
 puts [format "isrc_na = %.3f" [expr {-[dict get $found i_source] * 1e9}]]
 puts [format "ifs_na = %.3f" $fullscale]

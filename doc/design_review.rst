@@ -21,7 +21,7 @@ signoff/pending.
      - CI did not fit its time: every bench trimmed for itself, about 184 runs of 256 cycles.
      - fatal
      - Wake measured inside conv, one trim a sample in one ngspice session, budget counted in cycles.
-     - Cost table of the README. Open: a cycle costs 0.64 to 0.71 s on a shared machine with
+     - Cost table in doc/cost.rst. Open: a cycle costs 0.64 to 0.71 s on a shared machine with
        schematics, and with the extracted integrator and dac, fingers merged, 0.75 s alone and 1.5 to
        2.0 s with about ten simulations side by side, against 0.25 s planned. The CI run of d8c6bfb
        took 10,588 s against 30 minutes.
@@ -106,7 +106,7 @@ signoff/pending.
      - The plan's simulations could not run in CI.
      - fatal
      - Budget in cycles, xtrtol 7, one trim session, agree without a trim.
-     - Cost table of the README. Open, as for 1.
+     - Cost table in doc/cost.rst. Open, as for 1.
    * - 13
      - The untrimmed full scale could leave the trim's reach.
      - serious
@@ -162,3 +162,23 @@ signoff/pending.
      - serious
      - Every confirmation computes the code from the law again.
      - tests/test_trim.py with tests/cases/trim_code9.txt (code 7, then 9), passes.
+   * - 22
+     - Comparator kickback sets the loop's threshold at +7.9 mV (tt) and +12.2 mV (slow).
+     - serious
+     - The comparator isolated from vout, its threshold within 1 mV of vcm at every corner.
+     - benches/comparator.sp with vout driven by the integrator: +6.38 mV at tt and +9.12 mV at slow on
+       the present cell. Open: equal input networks read within 0.05 mV at every corner but cost the
+       OTA its speed at fast (37.3 pF MHz against 40), doc/failures.rst (Comparator threshold).
+   * - 23
+     - The trimmed full scale falls 2.8% from the trim point to the slow corner.
+     - serious
+     - The reference's idac sink cascoded, the DAC's diodes and mirrors at matched drain voltages.
+     - Open: the cascoded sink leaves -1.86% at slow (block runs, model bench 1.517% FS), not yet in the
+       design, doc/failures.rst (Model's phase sweep at the slow corner).
+   * - 27
+     - The tests do not pass on a fresh machine from the README.
+     - moderate
+     - make check sets up its own pytest under build/venv; the README leads with the IP and its results;
+       Magic's output of make layout goes to build/layout/*.log.
+     - make check on a fresh clone with an empty HOME, passes in 12 s; make demo on a fresh clone,
+       610 s, reads 100 and 74.

@@ -398,3 +398,34 @@ and a comparator threshold of 7.2 mV and 8.6 mV. The sweep's counts so read up t
 high (100 degrees, N = 4) against 1.5%, while the typical corner reads 0.63%. This is the full-scale
 drift of the design review's finding 23, which the model shows at its cause (the DAC chain against the
 trim condition). model_sweep stands in signoff/pending until that drift is removed.
+
+Attempt 1, not yet in the design: the reference's idac sink cascoded by a stacked diode, so that its
+drain sits at its diode's drain voltage, with the sink 6.5% wider to keep the trim range's centre. With
+it the block runs on the slow process gave 35.80 nA at code 16 at 27 C and 1.2 V, 35.59 nA at 1.08 V
+(-0.58%), 35.36 nA at 0 C (-1.24%) and 35.14 nA at 0 C and 1.08 V (-1.86%, against -2.9% before), and
+the model bench at slow read 1.517% FS (signoff sim on the tree of this change with the cascode). The
+remaining temperature term lies in the DAC chain, and the cascode moves every trim and whole-circuit run,
+so it is taken together with the DAC's fix and the corner runs that must follow it.
+
+Comparator threshold
+--------------------
+
+The latch's kickback reaches vout, an OTA output with little capacitance at the strobe, far more than
+vcm on its 9 pF, so the loop's decisions flip with vout some millivolts above vcm. benches/comparator.sp
+drives vout from the integrator's own output (reference, OTA, swap switches and integrating capacitor)
+with slow ramps of current into in. On the present cell it read thresholds of +6.38 and +9.12 mV and
+kickbacks of -9.33 and -13.96 mV at tt and slow (signoff sim of the comparator bench on the tree of this
+change). Chopping cancels the threshold in the integrated
+signal but not in the residue when the window closes, about one count at tt, and it makes the trim's
+N = 1 estimate read high.
+
+Attempt 1, not in the design: equal networks on both inputs, 320 kohm of rhigh and then 150 fF of cap_cmim
+to vss before each gate, so that the kickback lands on two equal capacitors and is common to both. The
+comparator bench then read thresholds of 0.042, 0.015 and -0.043 mV, kickbacks of -1.1, -0.7 and -1.8 mV
+and strobe delays of 1.3, 2.5 and 0.8 ns (tt, slow, fast), with no added current. The network loads vout
+at the OTA's unity-gain frequency, and the loop bench read virtual_ground_speed at 48.0, 58.6 and
+37.3 pF MHz against 52.3, 62.5 and 41.7 before, under the limit of 40 at fast. Six other sizings read 33.4
+to 39.9 at fast, and 10 fF more on vout alone costs 0.4 pF MHz there. The next attempt needs either a
+faster OTA output stage (which the crossings' 39.6 pF MHz at fast_low needs too) or an isolating structure
+that puts no load on vout.
+

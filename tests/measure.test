@@ -136,6 +136,26 @@ test high-impedance-cells {100 mV across ten times the impedance gives the same 
     list [format %.2f [expr {$resistor_real * 1e9}]] [format %.2f [expr {$capacitor_imaginary * 1e9}]]
 } -result {30.02 29.97}
 
+test estimate-high {an estimate of 40 nA at code 16 against 40 nA confirmed at code 18} -body {
+    format %.3f [estimate_error_pct [list {code 16 ifs_na 40.0} {code 18 ifs_na 39.0} {code 18 ifs_na 40.0}]]
+} -result 3.448
+
+test estimate-low {the same readings with the estimate and the confirmation swapped} -body {
+    format %.3f [estimate_error_pct [list {code 18 ifs_na 40.0} {code 16 ifs_na 40.0}]]
+} -result -3.333
+
+test estimate-alone {a trim with no confirmation has nothing to compare} -body {
+    estimate_error_pct [list {code 16 ifs_na 40.0}]
+} -returnCodes error -match glob -result {an estimate and a confirmation are needed*}
+
+test estimate-garbled {a reading without its full scale} -body {
+    estimate_error_pct [list {code 16 ifs_na 40.0} {code 18 count 1000}]
+} -returnCodes error -match glob -result {a reading has no ifs_na*}
+
+test estimate-negative {a reading whose full scale is not positive} -body {
+    estimate_error_pct [list {code 16 ifs_na -40.0} {code 18 ifs_na 40.0}]
+} -returnCodes error -match glob -result {*not positive*}
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests
