@@ -96,6 +96,7 @@ d8c6bfb             8 cores, here                     10,588      extracted bloc
 dc8865f             8 cores, here                     7,645       model, agree, logic and flow benches
                                                                   added; make records ran beside it
 b1d096a             where it landed                   6,648       the reference fault held out
+4b0c2c5             8 cores, here                     5,880       logic on gated clocks
 =================== ================================= =========== ===========================================
 
 The plan's budget is about 43,000 cycles at 0.25 s a cycle. The runs above hold about 47,000 at 0.6 to

@@ -83,8 +83,8 @@ means the integrator and the DAC as extracted from their layouts with the refere
 schematics with estimated wire loads; "model" means the real-number model with parameters from block runs
 at that corner. Every row holds after one trim at 27 C and 1.2 V.
 
-Transistor figures are from the CI run of 4176c0f, and the model, logic and flow figures from
-``signoff sim`` of their benches on the tree that added them, before its own CI run.
+Figures are from the CI run of 4b0c2c5, whose transistor figures are the same as those of the CI runs of
+4176c0f and dc8865f.
 
 =============================================== ======= ============ ============ ============ ===============
 Figure                                          Limit   tt           slow         fast         Source
@@ -107,7 +107,7 @@ phase sweep, worst magnitude error (% FS)       1.5     0.631        1.771      
 model against transistors, code 16 (% FS)       1       0            0            stopped      model, extr.
 =============================================== ======= ============ ============ ============ ===============
 
-The agree figures are from the CI run of dc8865f, whose conversion at fast stopped at 343.2 us. At
+The agree bench's conversion at fast stopped at 343.2 us in the CI runs of dc8865f and 4b0c2c5. At
 slow and fast the whole-circuit conversions stopped with time step too small in that CI run, so the
 count rows have no figure there (signoff/pending). The trimmed full scale at slow is 0.01% inside its
 limit on its worst sample, and the model at slow shows why: it finds the full scale 2.8% lower at 0 C

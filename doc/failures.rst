@@ -429,3 +429,22 @@ to 39.9 at fast, and 10 fF more on vout alone costs 0.4 pF MHz there. The next a
 faster OTA output stage (which the crossings' 39.6 pF MHz at fast_low needs too) or an isolating structure
 that puts no load on vout.
 
+
+Full-scale drift over temperature and supply
+--------------------------------------------
+
+The trimmed full scale moves with temperature and supply through mirrors whose diodes and outputs sit at
+different drain voltages. A trace of each mirror's ratio (schematic DAC, code 16) found the sink and feed
+mirrors -1.03% at 0 C on the slow process and +1.96% at 70 C on the fast one, against their diode, whose
+drain sits at its gate. The source and master mirrors add 0.1 to 0.35%. The reference core's pair
+device xm2 leaves saturation at 70 C on the fast process (85 mV on its drain), which costs -2.29% and had
+hidden the DAC's +2%, and the off devices on idac, mgate and ngate leak 0.3 nA there (-0.9%).
+
+Attempt 2, not yet in the design: the sink and feed mirror drains and the master's held at their diodes'
+drain voltages by stacked replica biases, the source diode cascoded like its mirror, xmc1 narrowed so
+that both core devices see one drain voltage, and the off devices made longer or stacked. A deck of
+its own read the drift from 27 C and 1.2 V on the extracted DAC: -0.52% (supply) and -0.07%
+(temperature) at slow, +0.48% and +0.65% at fast, with DRC and LVS clean and drawn_dac_step 1.77 to
+1.83%. It slowed the DAC's start-up at slow to 70.1 us, with a step of 4.8% when init falls, because
+the master's new cascode bias recovers slowly after the boost. The supply term at slow is mostly the
+core's cascode gain and needs a stronger cascode there.

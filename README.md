@@ -52,14 +52,20 @@ in signoff/pending, which CI prints.
 | drawn_integrator_pm (deg), signoff/integrator.toml | 60 min | 75.7 | 75.0 | 72.8 | extracted | met |
 | drawn_dac_step (%, 5 samples at tt), signoff/dac.toml | 2 | 1.91 | | | extracted | met |
 
-The transistor figures are those of the CI runs of 4176c0f and dc8865f, whose circuits are the ones
-here, and the logic's flow figures those of the flow bench on the tree of this change with the count
-and control registers on gated clocks. At slow and fast the whole-circuit conversions stopped with time
+The figures are from the CI run of 4b0c2c5 on an 8-core machine (ci_wall_s 5,880 s, exit 0):
+signoff/dac.toml and signoff/integrator.toml ended in SIGNOFF PASS and signoff/riclock.toml in SIGNOFF
+OPEN, every failed row being on signoff/pending. Its transistor figures are the same as those of the CI
+runs of 4176c0f and dc8865f, whose circuits are the ones here. At slow and fast the whole-circuit conversions stopped with time
 step too small, each about 1.7 ns after a rising clock edge in a comparator decision near metastability,
 so those count rows have no figure there. The model, trimmed at 27 C and 1.2 V, finds the full scale
 2.8% lower at 0 C and 1.08 V, so its counts at slow read up to 1.8% of full scale high. doc/failures.rst
 gives each failure with its cause and the attempts made, and doc/cost.rst the simulation cost and the
 CI run times.
+
+The trim bench prints each trim's N = 1 estimate of the unit current against its last confirmation
+(estimate_err_pct). Over the 13 trims of that CI run that ran to the end, the estimate read 1.75% high on
+average (12 of 13 high, -0.49 to +3.78%), and 11 of the 13 took a third reading. This is the comparator
+threshold of the design review's finding 22 (doc/failures.rst, Comparator threshold).
 
 ## Use
 
