@@ -427,7 +427,11 @@ at the OTA's unity-gain frequency, and the loop bench read virtual_ground_speed 
 37.3 pF MHz against 52.3, 62.5 and 41.7 before, under the limit of 40 at fast. Six other sizings read 33.4
 to 39.9 at fast, and 10 fF more on vout alone costs 0.4 pF MHz there. The next attempt needs either a
 faster OTA output stage (which the crossings' 39.6 pF MHz at fast_low needs too) or an isolating structure
-that puts no load on vout.
+that puts no load on vout. With the networks and the OTA on its schematic, the loop bench at fast read
+41.7 pF MHz with the present 2 uA output stage, 48.3 with 2.5 uA (ten sink copies, five load copies) and
+54.3 with 3 uA (signoff sim of the loop bench with --schematic, on copies of the tree of this change).
+The extracted integrator reads about 4.4 pF MHz less than its schematic there, so 2.5 uA, which adds
+0.6 uW, is the next attempt, with the integrator's layout changed with it.
 
 
 Full-scale drift over temperature and supply
