@@ -26,8 +26,9 @@ if {abs([dict get $found draw_uv] - [dict get $trim_output draw_uv]) > 1e-3} {
 set fullscale [fullscale_na $found]
 puts "trim_code = $code"
 puts "trim_cycles = [dict get $trim_output cycles]"
+set readings [dict get $trim_output readings]
 set index 0
-foreach reading [dict get $trim_output readings] {
+foreach reading $readings {
     incr index
     foreach key {code periods count} {
         puts "reading_${index}_$key = [dict get $reading $key]"
@@ -35,7 +36,6 @@ foreach reading [dict get $trim_output readings] {
     puts [format "reading_%d_ifs_na = %.3f" $index [dict get $reading ifs_na]]
     puts [format "reading_%d_residue_pct = %.2f" $index [dict get $reading residue_pct]]
 }
-set readings [dict get $trim_output readings]
 if {[catch {estimate_error_pct $readings} estimate_pct]} {
     fail $estimate_pct
 }
