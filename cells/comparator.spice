@@ -1,8 +1,16 @@
 .subckt comparator vdd vss vout vcm clk en d dn
 
+* matched input networks
+* the latch takes its kickback from equal capacitors behind equal resistors, so it is common to both gates
+* driven directly, the kickback moved vout, an ota output, by about 10 mV and vcm on its 9 pF by almost nothing
+xr_a vout gate_a vss rhigh w=0.5u l=100u $ 320 kohm with 150 fF, long against a decision and short against a half cycle
+xr_b vcm gate_b vss rhigh w=0.5u l=100u $ matched to xr_a
+xc_a gate_a vss cap_cmim w=10u l=10u
+xc_b gate_b vss cap_cmim w=10u l=10u $ matched to xc_a
+
 * input pair and clocked tail
-xm1 xa vout tail vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ large area for offset near 3 mV sigma
-xm2 xb vcm tail vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to xm1
+xm1 xa gate_a tail vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ large area for offset near 3 mV sigma
+xm2 xb gate_b tail vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to xm1
 xmt tail clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ strong tail for a short decision
 
 * cross-coupled latch

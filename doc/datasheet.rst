@@ -132,9 +132,9 @@ Trim
 The full scale follows the law I_FS = I_u (42 + code), which reaches 27.6% below and 25.9% above its
 value at code 16 in steps of 1.72% of it. trim/riclock_trim.py is the production trim. It applies a known
 30 nA peak, 10 kHz current at phase 0 through a 10 Mohm precision resistor at 27 C and 1.2 V, converts in
-mode real with N = 1 at code 16, computes the code from the law, confirms it with N = 8, and computes the
-code again from each confirmation until the confirmed current lies within half a step of 40 nA (at most
-three confirmations). doc/trim.rst gives the procedure and its budget.
+mode real with N = 1 at code 16, computes the code from the law, reads it again with N = 8, and takes
+the code that the law gives from that reading. A die that the N = 8 reading moves by two codes or more
+is read again at its new code (at most three readings at N = 8). doc/trim.rst gives the procedure and its budget.
 
 A tester supplies its counts as a text file, one reading a line:
 

@@ -302,6 +302,35 @@ corner (4,697 s of transient in the CI run of d8c6bfb, with ten simulations side
 come to about 110 of the trim bench's 120 minutes. The change is one option line in
 benches/conversion.ctl, with longer time-outs for conv and trim.
 
+Time step too small on the mended comparator
+--------------------------------------------
+
+On the comparator with its input networks (and the OTA's 2 uA output stage) the agree bench at fast
+stopped at 215.036 us, against 343.2 us before. The deck was run again with every node saved from
+214 us, and it stopped at the same time. The saved waveforms show no metastability: the comparator's
+gates stood 8.3 mV apart, and the latch flipped 0.4 to 0.5 ns after the clock's half swing, outa
+falling from 0.85 to 0.64 V in the last accepted step of 54 ps. The next step, about 100 ps up to the
+clock's next corner, spanned the rest of the flip, and Newton diverged as in the traced stops above.
+
+The same deck was run to its end (539 us, about 640 cycles after wake) with these settings, two at a
+time on the machine, against 23,469 points to the stop with the decks' settings:
+
+=========================================================== ======== ========= =======
+Setting                                                     Points   Seconds   Count
+=========================================================== ======== ========= =======
+xtrtol 2                                                    91,824   614       200
+xtrtol 3                                                    83,952   613       200
+xtrtol 2, rising clock edge with one corner at half swing    88,039   659       200
+xtrtol 7, rising clock edge with a corner every 2.5%        106,300  663       200
+xtrtol 7, chgtol 1e-15                                      108,088  625       200
+=========================================================== ======== ========= =======
+
+Each passed the stop and read the same count. The decks' settings take about 100 points a cycle
+there, so xtrtol 2 costs about 1.4 times and xtrtol 3 about 1.3 times the points. The whole-circuit
+runs are about 38,000 cycles of CI at about 0.9 s a cycle with the machine full, so either setting
+would take CI past what a landing allows (doc/cost.rst). None is in the decks yet, and the stops at
+slow and fast stand in signoff/pending.
+
 CI past its time limit
 ----------------------
 
@@ -371,6 +400,15 @@ constant per window points at a charge left on the integrating capacitor when th
 a cycle lost at a window's edge; it is not yet traced. Removing it at its cause would save about 40%
 of the trims' cycles.
 
+With the comparator's threshold mended the bias is gone, but one count of the N = 1 reading is still
+1.6% of full scale, about one code. In the first trim at slow on the mended comparator (sample 1,
+signoff sim of the trim bench) the estimate read 68 counts against the 67.3 that its N = 8 reading
+implies, which sent the die one code high, and a second sample read the same way. A third reading
+then followed for about half the dies. The N = 8 reading itself sets the code to within 0.36%, so the
+trim now takes the code that the law gives from it when that code lies within one of the code read,
+at a cost under 0.3% of full scale (doc/trim.rst), and reads again only a die moved by two codes or
+more. Every trim of an ordinary die is then 1,409 cycles.
+
 Logic power
 -----------
 
@@ -432,6 +470,17 @@ that puts no load on vout. With the networks and the OTA on its schematic, the l
 54.3 with 3 uA (signoff sim of the loop bench with --schematic, on copies of the tree of this change).
 The extracted integrator reads about 4.4 pF MHz less than its schematic there, so 2.5 uA, which adds
 0.6 uW, is the next attempt, with the integrator's layout changed with it.
+
+Attempt 2, in the design: the networks of attempt 1 with the OTA's output stage at 2.5 uA (ten sink
+copies, five load copies, two more fingers in the drawn bias device and one more in the second stage).
+On the extracted integrator the loop bench read virtual_ground_speed at 57.1, 69.8 and 42.8 pF MHz and
+integrator_pm at 78.3, 74.5 and 78.2 degrees (tt, slow, fast), and 40.4 pF MHz at fast_low of the
+crossings. The comparator bench read thresholds of 0.016, 0.017 and -0.033 mV, kickbacks of -1.0, -0.7
+and -1.7 mV and strobe delays of 1.3, 2.8 and 0.8 ns, and the sleep bench 68.0 nA at fast. An operating
+point of the OTA as a follower at tt gave 4.27 uA against 3.64 uA before, 0.76 uW more (signoff sim of
+each bench, and signoff run of the integrator configuration, on a copy of the tree of this change). The
+rows comparator_threshold and comparator_delay now hold the threshold to 1 mV and the strobe delay to
+60 ns at every corner.
 
 
 Full-scale drift over temperature and supply

@@ -4,9 +4,12 @@ Production trim
 trim/riclock_trim.py sets the 5-bit trim code so that the DAC full-scale current is 40 nA. A known
 30 nA peak, 10 kHz current is applied at phase 0 through a 10 Mohm resistor and converted in mode
 real at 27 C and 1.2 V. The first reading (N = 1) is taken at code 16, and the code is computed from
-the law I_FS = I_u (42 + code). Each confirmation (N = 8) is taken at the computed code. The code is
-computed again from the confirmed current until that current lies within half a step of 40 nA, with at
-most three confirmations.
+the law I_FS = I_u (42 + code). The second reading (N = 8) is taken at the computed code, and the code
+is computed again from its current. One count of the N = 1 reading is 1.6% of full scale, about one
+code, so the second reading often moves the code by one. Such a move is taken from the law without a
+further reading, because one step of at most 2% (the trim_step row) against the law's 1.72% costs under
+0.3% of full scale. A die that the second reading moves by two codes or more is read again at its new
+code, with at most three readings at N = 8.
 
 Use
 ---
@@ -59,12 +62,11 @@ Step                              Edges        Cycles
 wake and init                     1 to 128     128
 N = 1 at code 16                  129 to 256   128
 new code, DAC settling            257 to 384   128
-N = 8 confirmation                385 to 1408  1,024
-each further confirmation                      1,152
+N = 8 reading                     385 to 1408  1,024
+each further N = 8 reading                     1,152
 ================================= ============ =======
 
-A trim of two readings so simulates about 1,410 cycles, and one with a further confirmation about
-2,560. Start is raised at phase 11 of the period ahead of each window. The stimulus is held at zero
+A trim of two readings so simulates about 1,410 cycles, and one with a third reading about 2,560. Start is raised at phase 11 of the period ahead of each window. The stimulus is held at zero
 until the transient has passed the first clock edge after wake. Its delay is then altered to that
 edge, which raises sync, so the sine crosses zero upward at phase 0.
 
@@ -92,6 +94,7 @@ Term                                         code 0         code 31        Sourc
 ============================================ ============== ============== ===================================
 half a step                                  1.19%          0.68%          the law
 residue of the N = 8 reading                 0.36%          0.36%          trim bench, typical, 5 samples
+one code taken from the law                  0.28%          0.28%          trim_step limit of 2% against 1.72%
 temperature, 27 C to the corner              open           open           see below
 supply, 1.2 V to the corner                  open           open           not yet run apart
 mismatch drift after the trim                in the row     in the row     the row is judged on the same draw

@@ -26,14 +26,14 @@ set finger_extra 0.38
 # device: type name w l fingers {stripe nets} {gate nets}, one gate net joins the gates
 # slot: name width {net offset kind} ..., where a capacitor or the resistor lands in the channel
 set row {
-    {device nmos bias 2 2 13 {iota vss tail vss tail vss vout vss vout vss vout vss vout vss} {iota}}
+    {device nmos bias 2 2 15 {iota vss tail vss tail vss vout vss vout vss vout vss vout vss vout vss} {iota}}
     {slot miller 8.4 {stage 0.6 resistor} {zero 3.54 resistor} {zero 6.6 top} {vout 7.8 bottom}}
     {device nmos pair 2.5 0.5 8 {first tail stage tail first tail stage tail first} {sum vcm vcm sum sum vcm vcm sum}}
     {device nmos off_bias 0.3 0.13 2 {iota vss vout} {ota_enable_n}}
     {device nmos enable_ota_n 0.3 0.13 1 {ota_enable_n vss} {en}}
 
     {device pmos mirror 2 1 2 {first vdd stage} {first}}
-    {device pmos second 2 1 4 {vout vdd vout vdd vout} {stage}}
+    {device pmos second 2 1 5 {vout vdd vout vdd vout vdd} {stage}}
     {device pmos off_mirror 0.3 0.3 2 {stage vdd first} {en}}
     {device pmos enable_ota_p 0.3 0.3 1 {ota_enable_n vdd} {en}}
     {device pmos sa1p 2 0.13 8 {plate_a in plate_a in plate_a in plate_a in plate_a} {direct_n}}

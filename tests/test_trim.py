@@ -47,12 +47,17 @@ def test_law_rounds_to_nearest_code():
     assert trim.code_for(40.0 * 58 / 56, 16) == 14
 
 
-def test_half_step_window_both_sides():
-    unit = 40.0 / 58
-    assert trim.within_half_step(40.0 + 0.45 * unit, 16)
-    assert trim.within_half_step(40.0 - 0.45 * unit, 16)
-    assert not trim.within_half_step(40.0 + 0.55 * unit, 16)
-    assert not trim.within_half_step(40.0 - 0.55 * unit, 16)
+@pytest.mark.parametrize("case, wanted", [("trim_code17.txt", 17), ("trim_code15.txt", 15)])
+def test_one_code_from_the_reading_is_taken_without_a_third(case, wanted):
+    readings = []
+    counts = trim.CountFile(CASES / case)
+
+    def convert(code, periods):
+        readings.append((code, periods))
+        return counts(code, periods)
+
+    assert trim.trim(convert, log=lambda line: None) == wanted
+    assert readings == [(16, 1), (16, 8)]
 
 
 def test_missing_count_fails():

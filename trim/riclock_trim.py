@@ -68,11 +68,6 @@ def code_for(fullscale, code):
     return min(max(wanted, 0), LAST_CODE)
 
 
-def within_half_step(fullscale, code):
-    unit = fullscale / (BASE_UNITS + code)
-    return abs(fullscale - TARGET_NA) <= unit / 2
-
-
 def trim(convert, log=print):
     """Runs the procedure with convert(code, periods) -> count and returns the chosen code."""
     count = convert(MID_CODE, ESTIMATE_PERIODS)
@@ -80,17 +75,20 @@ def trim(convert, log=print):
     log(f"reading code {MID_CODE} N {ESTIMATE_PERIODS} count {count} ifs_na {estimate:.3f} "
         f"residue_pct {100 * RESIDUE_COUNTS / count:.2f}")
     code = code_for(estimate, MID_CODE)
+
+    # the n = 1 estimate is only good to one count, about one code, so the n = 8 reading sets the code;
+    # the law is trusted for one code either side, where a step of at most 2% against the law's 1.72%
+    # costs under 0.3% of full scale, and a die sent further is read again at its new code
     for _ in range(MAX_CONFIRMATIONS):
         count = convert(code, CONFIRM_PERIODS)
         confirmed = fullscale_na(count, CONFIRM_PERIODS)
         log(f"reading code {code} N {CONFIRM_PERIODS} count {count} ifs_na {confirmed:.3f} "
             f"residue_pct {100 * RESIDUE_COUNTS / count:.2f}")
-        if within_half_step(confirmed, code):
-            break
         better = code_for(confirmed, code)
-        if better == code:
-            break
+        near = abs(better - code) <= 1
         code = better
+        if near:
+            break
     log(f"code = {code}")
     return code
 
