@@ -97,9 +97,20 @@ dc8865f             8 cores, here                     7,645       model, agree, 
                                                                   added; make records ran beside it
 b1d096a             where it landed                   6,648       the reference fault held out
 4b0c2c5             8 cores, here                     5,880       logic on gated clocks
+                    where it was judged               over 7,200  CI did not finish
+a821646             8 cores, here                     6,076       comparator networks, two-reading trims
 =================== ================================= =========== ===========================================
 
 The plan's budget is about 43,000 cycles at 0.25 s a cycle. The runs above hold about 47,000 at 0.6 to
 0.9 s, 74 of the 96 points of a cycle at the two clock edges, so CI stays above the specification's 30
 minutes; ci_time stands in signoff/pending. doc/failures.rst (CI past its time limit) gives the settings
 and trims that were tried.
+
+In the CI run of a821646 the trims of two readings took 139,935 to 150,147 points (99 to 107 a cycle)
+in 1,360 to 1,993 s of transient, 1.0 to 1.4 s a cycle, with conv's decks running side by side beside
+the trims and 10 to 14 simulations on the machine. Four trims took a third reading (254,266 to
+272,063 points). conv at tt and slow ran to the end for the first time, and conv at fast, the agree
+bench at fast, three trims at fast and one at typical stopped with time step too small, which shortened
+them. The whole-circuit work of that run is about 36,000 cycles, close to the plan's 38,000, but at
+about twice the plan's seconds a cycle.
+

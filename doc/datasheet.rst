@@ -83,35 +83,34 @@ means the integrator and the DAC as extracted from their layouts with the refere
 schematics with estimated wire loads; "model" means the real-number model with parameters from block runs
 at that corner. Every row holds after one trim at 27 C and 1.2 V.
 
-Figures are from the CI run of 4b0c2c5, whose transistor figures are the same as those of the CI runs of
-4176c0f and dc8865f.
+Figures are from the CI run of a821646.
 
 =============================================== ======= ============ ============ ============ ===============
 Figure                                          Limit   tt           slow         fast         Source
 =============================================== ======= ============ ============ ============ ===============
-lumped cell, worst count error (% FS)           3       0.805        no figure    no figure    extracted
-real count at phase 0, 30 nA, N = 2 (% FS)      3       0.005        no figure    no figure    extracted
-imaginary count at phase 90 (% FS)              3       0.738        no figure    no figure    extracted
-imaginary count at phase 0 (% FS)               2       0.781        no figure    no figure    extracted
-first conversion after wake (% FS)              3       0.043        no figure    no figure    extracted
-trimmed full scale against 40 nA (%)            3       0.03-1.29    2.42-2.99    0.40-1.96    extracted
+lumped cell, worst count error (% FS)           3       0.106        1.587        stopped      extracted
+real count at phase 0, 30 nA, N = 2 (% FS)      3       0.005        1.568        stopped      extracted
+imaginary count at phase 90 (% FS)              3       0.043        0.738        stopped      extracted
+imaginary count at phase 0 (% FS)               2       0.000        0.000        stopped      extracted
+first conversion after wake (% FS)              3       0.043        1.568        stopped      extracted
+trimmed full scale against 40 nA (%)            3       0.03-0.38    2.03-3.46    1.10-2.99    extracted
 trim reach, smaller side (%)                    25 min  26.09        26.15        25.93        extracted
-largest trim step (%)                           2       1.857        1.871        1.801        extracted
-active power, analog blocks (uW)                10      6.18                                   extracted
-active power with the logic (uW)                10      8.9                                    extracted, flow
-power-down current (nA)                         100                               67.8         schematic
-integrator phase margin (deg)                   60 min  75.7         75.0         72.8         extracted
+largest trim step (%)                           2       1.857        1.870        1.801        extracted
+active power, analog blocks (uW)                10      6.91                                   extracted
+active power with the logic (uW)                10      9.67                                   extracted, flow
+power-down current (nA)                         100                               68.0         schematic
+integrator phase margin (deg)                   60 min  78.3         74.5         78.2         extracted
 reference settled after enable (us)             50      25.4         28.5         23.2         schematic
-phase sweep, worst magnitude error (% FS)       1.5     0.631        1.771        1.262        model
-1 nA over 16 periods, amplitude error (nA)      0.1     0.111        0.111        0.120        model
+phase sweep, worst magnitude error (% FS)       1.5     0.312        1.618        0.995        model
+1 nA over 16 periods, amplitude error (nA)      0.1     0.106        0.106        0.111        model
 model against transistors, code 16 (% FS)       1       0            0            stopped      model, extr.
 =============================================== ======= ============ ============ ============ ===============
 
-The agree bench's conversion at fast stopped at 343.2 us in the CI runs of dc8865f and 4b0c2c5. At
-slow and fast the whole-circuit conversions stopped with time step too small in that CI run, so the
-count rows have no figure there (signoff/pending). The trimmed full scale at slow is 0.01% inside its
-limit on its worst sample, and the model at slow shows why: it finds the full scale 2.8% lower at 0 C
-and 1.08 V than at the trim condition.
+In that CI run the whole-circuit conversions at fast stopped with time step too small (the agree bench's
+at 222.07 us, conv's resistor deck 5.5 us after its wake), so the count rows have no figure there
+(signoff/pending). The trimmed full scale at slow and fast carries the DAC chain's drift over temperature
+and supply, and the model at slow shows it: it finds the full scale about 2.8% lower at 0 C and 1.08 V
+than at the trim condition.
 
 The logic's power is the flow's estimate for the routed logic at the typical library (flow bench, at
 1.28 MHz with the activity of a running conversion). It is added to the analog power from the conv bench,
@@ -161,7 +160,7 @@ Area
 =================================== ============ ===============================================
 Block                               Area (um2)   Source
 =================================== ============ ===============================================
-integrator with OTA                 15,264       drawn, signoff/integrator.toml
+integrator with OTA                 15,722       drawn, signoff/integrator.toml
 dac                                 41,032       drawn, signoff/dac.toml
 logic (core of the routed block)    11,482       flow bench, 319 cells
 reference, comparator               not drawn

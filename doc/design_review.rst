@@ -166,9 +166,10 @@ signoff/pending.
      - Comparator kickback sets the loop's threshold at +7.9 mV (tt) and +12.2 mV (slow).
      - serious
      - The comparator isolated from vout, its threshold within 1 mV of vcm at every corner.
-     - benches/comparator.sp with vout driven by the integrator: +6.38 mV at tt and +9.12 mV at slow on
-       the present cell. Open: equal input networks read within 0.05 mV at every corner but cost the
-       OTA its speed at fast (37.3 pF MHz against 40), doc/failures.rst (Comparator threshold).
+     - Row comparator_threshold (benches/comparator.sp, vout driven by the integrator), CI run of
+       a821646: 0.015, 0.017 and -0.033 mV (tt, slow, fast), strobe delay 1.3 to 2.8 ns, with equal RC
+       networks on both inputs and the OTA's output stage at 2.5 uA (virtual_ground_speed 42.8 pF MHz
+       at fast). imag_at_phase0 reads 0.000% at tt and slow.
    * - 23
      - The trimmed full scale falls 2.8% from the trim point to the slow corner.
      - serious

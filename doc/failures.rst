@@ -331,6 +331,19 @@ runs are about 38,000 cycles of CI at about 0.9 s a cycle with the machine full,
 would take CI past what a landing allows (doc/cost.rst). None is in the decks yet, and the stops at
 slow and fast stand in signoff/pending.
 
+Time step too small at the end of the DAC's boost
+-------------------------------------------------
+
+In the CI run of a821646 the trim of sample 4 at typical stopped at 5.520 us, 4.5 us after wake, and a
+deck of conv at fast stopped 5.5 us after its wake in the same way. The trim session was replayed in
+pipe mode from its logged commands with every node saved, and it stopped at the same time (a batch run
+of the same deck without the session's stop and resume at 1.416 us ran past it). The saved waveforms
+show the end of the DAC's start-up boost: boost_raw had fallen slowly through the first inverter's
+threshold while the time step grew to its 50 ns limit, boost_n rose from 0.09 to 0.47 V in two steps of
+35 and 28 ns, and the next step spanned the second inverter's switching and the timer latch that
+follows it, where Newton diverged as in the traced stops above. That edge is not paced by any source,
+so nothing restarts the time step there. It is not yet mended.
+
 CI past its time limit
 ----------------------
 
@@ -407,7 +420,9 @@ implies, which sent the die one code high, and a second sample read the same way
 then followed for about half the dies. The N = 8 reading itself sets the code to within 0.36%, so the
 trim now takes the code that the law gives from it when that code lies within one of the code read,
 at a cost under 0.3% of full scale (doc/trim.rst), and reads again only a die moved by two codes or
-more. Every trim of an ordinary die is then 1,409 cycles.
+more. In the CI run of a821646, 7 of the 11 trims that ran to the end took two readings (1,409
+cycles), and 4 took a third because their estimate was 2.7 to 4.0% off, two to three codes, which is
+more than one count of quantization. The cause of those larger errors is not yet traced.
 
 Logic power
 -----------

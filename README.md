@@ -24,48 +24,51 @@ in signoff/pending, which CI prints.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| function_tt, lumped cell (% FS) | 3 | 0.805 | | | extracted | met |
-| function, lumped cell (% FS) | 3 | 0.805 | no figure | no figure | extracted | pending |
-| count_real_phase0 (% FS) | 3 | 0.005 | no figure | no figure | extracted | pending |
-| count_imag_phase90 (% FS) | 3 | 0.738 | no figure | no figure | extracted | pending |
-| imag_at_phase0 (% FS) | 2 | 0.781 | no figure | no figure | extracted | pending |
-| wake (% FS) | 3 | 0.043 | no figure | no figure | extracted | pending |
-| fullscale_trimmed (%, 5 samples) | 3 | 0.03 to 1.29 | 2.42 to 2.99 (4) | 0.40 to 1.96 (4) | extracted | pending |
-| active_power (uW) | 10 | 6.18 | | | extracted | met |
-| sleep_current (nA), judged at fast | 100 | | | 67.8 | schematic | met |
+| function_tt, lumped cell (% FS) | 3 | 0.106 | | | extracted | met |
+| function, lumped cell (% FS) | 3 | 0.106 | 1.587 | stopped | extracted | pending at fast |
+| count_real_phase0 (% FS) | 3 | 0.005 | 1.568 | stopped | extracted | pending at fast |
+| count_imag_phase90 (% FS) | 3 | 0.043 | 0.738 | stopped | extracted | pending at fast |
+| imag_at_phase0 (% FS) | 2 | 0.000 | 0.000 | stopped | extracted | pending at fast |
+| wake (% FS) | 3 | 0.043 | 1.568 | stopped | extracted | pending at fast |
+| fullscale_trimmed (%, 5 samples) | 3 | 0.03 to 0.38 (4) | 2.03 to 3.46 | 1.10 and 2.99 (2) | extracted | pending |
+| active_power (uW) | 10 | 6.91 | | | extracted | met |
+| sleep_current (nA), judged at fast | 100 | | | 68.0 | schematic | met |
 | trim_range (%) | 25 min | 26.09 | 26.15 | 25.93 | extracted | met |
 | trim_step (%, worst of 5 samples) | 2 | 1.857 | 1.870 | 1.801 | extracted | met |
 | trim_monotonic (%, least of 5 samples) | 0 min | 1.461 | 1.446 | 1.445 | extracted | met |
-| integrator_pm (deg) | 60 min | 75.7 | 75.0 | 72.8 | extracted | met |
-| virtual_ground_speed (pF MHz) | 40 min | 52.3 | 62.5 | 41.7 | extracted | met |
+| integrator_pm (deg) | 60 min | 78.3 | 74.5 | 78.2 | extracted | met |
+| virtual_ground_speed (pF MHz) | 40 min | 57.1 | 69.8 | 42.8 | extracted | met |
+| comparator_threshold (mV) | -1 to 1 | 0.015 | 0.017 | -0.033 | extracted | met |
+| comparator_delay (ns) | 60 | 1.3 | 2.8 | 0.8 | extracted | met |
 | reference_startup (us) | 50 | 25.4 | 28.5 | 23.2 | schematic | met |
-| model_sweep (% FS) | 1.5 | 0.631 | 1.771 | 1.262 | model | pending at slow |
+| model_sweep (% FS) | 1.5 | 0.312 | 1.618 | 0.995 | model | pending at slow |
 | model_agreement (% FS, code 16, N = 4) | 1 | 0 | 0 | stopped | model, extracted | pending at fast |
-| small_signal (nA, stretch) | 0.1 | 0.111 | 0.111 | 0.120 | model | missed, stretch |
+| small_signal (nA, stretch) | 0.1 | 0.106 | 0.106 | 0.111 | model | missed, stretch |
 | logic_bench (failures of 183,314 checks) | 0 | 0 | | | RTL | met |
 | logic_reset (unknown outputs of 2,242 checks) | 0 | 0 | | | RTL | met |
 | flow_routed (violations) | 0 | 0 | | | flow | met |
 | flow_setup (ns, slow and fast, 5% derate) | 0 min | 155.1 | | | flow | met |
 | flow_hold (ns, slow and fast, 5% derate) | 0 min | 0.196 | | | flow | met |
 | logic_power (uW, stretch) | 4 | 2.77 | | | flow | met |
-| active_power_with_logic_uw (goal, uW) | 10 | 8.9 | | | extracted, flow | met |
-| drawn_integrator_pm (deg), signoff/integrator.toml | 60 min | 75.7 | 75.0 | 72.8 | extracted | met |
+| active_power_with_logic_uw (goal, uW) | 10 | 9.67 | | | extracted, flow | met |
+| drawn_integrator_pm (deg), signoff/integrator.toml | 60 min | 78.3 | 74.5 | 78.2 | extracted | met |
 | drawn_dac_step (%, 5 samples at tt), signoff/dac.toml | 2 | 1.91 | | | extracted | met |
 
-The figures are from the CI run of 4b0c2c5 on an 8-core machine (ci_wall_s 5,880 s, exit 0):
+The figures are from the CI run of a821646 on an 8-core machine (ci_wall_s 6,076 s, exit 0):
 signoff/dac.toml and signoff/integrator.toml ended in SIGNOFF PASS and signoff/riclock.toml in SIGNOFF
-OPEN, every failed row being on signoff/pending. Its transistor figures are the same as those of the CI
-runs of 4176c0f and dc8865f, whose circuits are the ones here. At slow and fast the whole-circuit conversions stopped with time
-step too small, each about 1.7 ns after a rising clock edge in a comparator decision near metastability,
-so those count rows have no figure there. The model, trimmed at 27 C and 1.2 V, finds the full scale
-2.8% lower at 0 C and 1.08 V, so its counts at slow read up to 1.8% of full scale high. doc/failures.rst
-gives each failure with its cause and the attempts made, and doc/cost.rst the simulation cost and the
-CI run times.
+OPEN, every failed row being on signoff/pending. The comparator takes both inputs through equal RC
+networks, so its threshold lies within 0.04 mV of vcm, and the OTA's output stage runs at 2.5 uA to keep
+the loop fast under that load. At fast the whole-circuit conversions still stopped with time step too
+small (a latch flip or the end of the DAC's start-up boost spanned by one time step), so those count
+rows have no figure there, and one trim at typical stopped the same way. The trimmed full scale at slow
+and fast carries the DAC chain's drift over temperature and supply, which is not yet removed in the
+design, and the model's sweep at slow reads high for the same reason. doc/failures.rst gives each
+failure with its cause and the attempts made, and doc/cost.rst the simulation cost and the CI run times.
 
-The trim bench prints each trim's N = 1 estimate of the unit current against its last confirmation
-(estimate_err_pct). Over the 13 trims of that CI run that ran to the end, the estimate read 1.75% high on
-average (12 of 13 high, -0.49 to +3.78%), and 11 of the 13 took a third reading. This is the comparator
-threshold of the design review's finding 22 (doc/failures.rst, Comparator threshold).
+The trim bench prints each trim's N = 1 estimate of the unit current against its last N = 8 reading
+(estimate_err_pct). Over the 11 trims of that CI run that ran to the end the estimate read 0.29% high on
+average (-4.00 to +3.42%, 7 of 11 high), and 4 of the 11 took a third reading, which the trim takes only when the
+N = 8 reading moves the code by two or more (doc/trim.rst).
 
 ## Use
 
@@ -123,7 +126,7 @@ so layout/rhigh_marks.py adds them.
 
 | Block | DRC errors | LVS | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|
-| integrator with OTA | 0 | 97 devices, 11 ports match | 15,264 | 684 |
+| integrator with OTA | 0 | match | 15,722 | 690 |
 | dac | 0 | match | 41,032 | 4,172 |
 
 | Row | Limit | tt | slow | fast | Status |
