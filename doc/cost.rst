@@ -111,6 +111,5 @@ in 1,360 to 1,993 s of transient, 1.0 to 1.4 s a cycle, with conv's decks runnin
 the trims and 10 to 14 simulations on the machine. Four trims took a third reading (254,266 to
 272,063 points). conv at tt and slow ran to the end for the first time, and conv at fast, the agree
 bench at fast, three trims at fast and one at typical stopped with time step too small, which shortened
-them. The whole-circuit work of that run is about 36,000 cycles, close to the plan's 38,000, but at
-about twice the plan's seconds a cycle.
-
+them. The whole-circuit work of that run is about 35,000 cycles, within the plan's 38,000, but at
+about twice the 0.7 s a cycle of the plan's estimate.

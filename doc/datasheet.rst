@@ -108,7 +108,8 @@ model against transistors, code 16 (% FS)       1       0            0          
 
 In that CI run the whole-circuit conversions at fast stopped with time step too small (the agree bench's
 at 222.07 us, conv's resistor deck 5.5 us after its wake), so the count rows have no figure there
-(signoff/pending). The trimmed full scale at slow and fast carries the DAC chain's drift over temperature
+(signoff/pending), and the trimmed full scale has figures for four samples at tt, five at slow and two at
+fast. The trimmed full scale at slow and fast carries the DAC chain's drift over temperature
 and supply, and the model at slow shows it: it finds the full scale about 2.8% lower at 0 C and 1.08 V
 than at the trim condition.
 
@@ -133,7 +134,8 @@ value at code 16 in steps of 1.72% of it. trim/riclock_trim.py is the production
 30 nA peak, 10 kHz current at phase 0 through a 10 Mohm precision resistor at 27 C and 1.2 V, converts in
 mode real with N = 1 at code 16, computes the code from the law, reads it again with N = 8, and takes
 the code that the law gives from that reading. A die that the N = 8 reading moves by two codes or more
-is read again at its new code (at most three readings at N = 8). doc/trim.rst gives the procedure and its budget.
+is read again at its new code (at most three readings at N = 8). doc/trim.rst gives the procedure and
+its budget.
 
 A tester supplies its counts as a text file, one reading a line:
 

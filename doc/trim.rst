@@ -66,7 +66,8 @@ N = 8 reading                     385 to 1408  1,024
 each further N = 8 reading                     1,152
 ================================= ============ =======
 
-A trim of two readings so simulates about 1,410 cycles, and one with a third reading about 2,560. Start is raised at phase 11 of the period ahead of each window. The stimulus is held at zero
+A trim of two readings so simulates about 1,410 cycles, and one with a third reading about 2,560.
+Start is raised at phase 11 of the period ahead of each window. The stimulus is held at zero
 until the transient has passed the first clock edge after wake. Its delay is then altered to that
 edge, which raises sync, so the sine crosses zero upward at phase 0.
 

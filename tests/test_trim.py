@@ -47,15 +47,17 @@ def test_law_rounds_to_nearest_code():
     assert trim.code_for(40.0 * 58 / 56, 16) == 14
 
 
-@pytest.mark.parametrize("case, wanted", [("trim_code17.txt", 17), ("trim_code15.txt", 15)])
-def test_one_code_from_the_reading_is_taken_without_a_third(case, wanted):
-    readings = []
-    counts = trim.CountFile(CASES / case)
-
+def recorded(counts, readings):
     def convert(code, periods):
         readings.append((code, periods))
         return counts(code, periods)
+    return convert
 
+
+@pytest.mark.parametrize("case, wanted", [("trim_code17.txt", 17), ("trim_code15.txt", 15)])
+def test_one_code_from_the_reading_is_taken_without_a_third(case, wanted):
+    readings = []
+    convert = recorded(trim.CountFile(CASES / case), readings)
     assert trim.trim(convert, log=lambda line: None) == wanted
     assert readings == [(16, 1), (16, 8)]
 
@@ -85,12 +87,7 @@ def test_counts_must_be_whole():
 
 def test_die_of_51_units_goes_on_from_code_7_to_code_9():
     readings = []
-    counts = trim.CountFile(CASES / "trim_code9.txt")
-
-    def convert(code, periods):
-        readings.append((code, periods))
-        return counts(code, periods)
-
+    convert = recorded(trim.CountFile(CASES / "trim_code9.txt"), readings)
     lines = []
     assert trim.trim(convert, log=lines.append) == 9
     assert readings == [(16, 1), (7, 8), (9, 8)]
