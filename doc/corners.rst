@@ -24,19 +24,19 @@ The benches were started by hand with the target's command lines, side by side, 
 commit cd51101. Figures are from the extracted
 integrator and dac and the schematics of the reference and the comparator.
 
-==================================== ========== =========== ================== ==================
-Figure                               Limit      fast_low    slow_passives_fast fast_passives_slow
-==================================== ========== =========== ================== ==================
-comparator strobe to d (ns)          60         0.86        1.66               0.67
-integrator_pm (deg)                  60         74.2        72.8               74.7
-virtual_ground_speed (pF MHz)        40         39.6        43.2               59.7
-sleep_current (nA)                   100        60.4        0.29               67.2
-trim_range (%)                       25         25.8        26.2               25.9
-trim_step (%, worst of 5 samples)    2          1.82        1.95               1.81
-trim_monotonic (%, least of 5)       0          1.55        1.61               1.45
-reference_startup (us)               50         24.2 (*)    25.4               24.3
-dac settled within 0.5% (us)         50 (plan)  50.8 (*)    50.1               54.9
-==================================== ========== =========== ================== ==================
+======================================= ========== =========== ================== ==================
+Figure                                  Limit      fast_low    slow_passives_fast fast_passives_slow
+======================================= ========== =========== ================== ==================
+comparator strobe to d (ns)             60         0.86        1.66               0.67
+integrator_pm (deg)                     60         74.2        72.8               74.7
+virtual_ground_speed (pF MHz)           40         39.6        43.2               59.7
+sleep_current, clock stopped low (nA)   100        60.4        0.29               67.2
+trim_range (%)                          25         25.8        26.2               25.9
+trim_step (%, worst of 5 samples)       2          1.82        1.95               1.81
+trim_monotonic (%, least of 5)          0          1.55        1.61               1.45
+reference_startup (us)                  50         24.2 (*)    25.4               24.3
+dac settled within 0.5% (us)            50 (plan)  50.8 (*)    50.1               54.9
+======================================= ========== =========== ================== ==================
 
 Every block works at every crossing. virtual_ground_speed, a row of the project's own configuration,
 reads 39.6 pF MHz at fast_low against 40, because the OTA's unity-gain frequency falls at the low

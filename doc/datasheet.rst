@@ -32,7 +32,7 @@ Port         Dir    Description
 vdd, vss     supply 1.08 to 1.32 V
 in           analog sensor working electrode, held at vcm while enabled, high impedance in power-down
 vcm          analog input bias level (0.536 V at typical), return of the stimulus
-clk          in     1.28 MHz, stopped in sleep
+clk          in     1.28 MHz, stopped low in sleep
 rst_n        in     logic reset, asserted low
 en           in     analog enable, low is power-down
 start        in     arms one conversion
@@ -98,7 +98,7 @@ trim reach, smaller side (%)                    25 min  26.09        26.15      
 largest trim step (%)                           2       1.857        1.870        1.801        extracted
 active power, analog blocks (uW)                10      6.91                                   extracted
 active power with the logic (uW)                10      9.67                                   extracted, flow
-power-down current (nA)                         100                               68.0         schematic
+power-down current, clock stopped low (nA)      100                               68.0         schematic
 integrator phase margin (deg)                   60 min  78.3         74.5         78.2         extracted
 reference settled after enable (us)             50      25.4         28.5         23.2         schematic
 phase sweep, worst magnitude error (% FS)       1.5     0.312        1.618        0.995        model
@@ -153,8 +153,10 @@ Power-down
 ----------
 
 With en low the reference, the OTA and the DAC are off, the comparator's output latch is cleared (d = 0,
-dn = 1), in is high impedance and both capacitors are shorted. The clock is stopped and rst_n held low.
-The sleep bench reads the supply current from a transient with the clock stopped.
+dn = 1), in is high impedance and both capacitors are shorted. The clock is stopped low and rst_n held
+low. With the clock stopped high the comparator keeps its last decision, so d can stay high and the
+DAC's switch from in can stay closed. The sleep bench reads the supply current from a transient with the
+clock stopped low.
 
 Area
 ----

@@ -183,3 +183,9 @@ signoff/pending.
        Magic's output of make layout goes to build/layout/*.log.
      - make check on a fresh clone with an empty HOME, passes in 12 s; make demo on a fresh clone,
        610 s, reads 100 and 74.
+   * - 28
+     - With the clock stopped high in power-down, d keeps the comparator's last decision and can hold
+       the DAC's switch from in closed.
+     - moderate
+     - The datasheet requires the clock stopped low.
+     - The sleep bench, which stops the clock low.

@@ -32,7 +32,7 @@ in signoff/pending, which CI prints.
 | wake (% FS) | 3 | 0.043 | 1.568 | stopped | extracted | pending at fast |
 | fullscale_trimmed (%, 5 samples) | 3 | 0.03 to 0.38 (4) | 2.03 to 3.46 | 1.10 and 2.99 (2) | extracted | pending |
 | active_power (uW) | 10 | 6.91 | | | extracted | met |
-| sleep_current (nA), judged at fast | 100 | | | 68.0 | schematic | met |
+| sleep_current (nA, clock stopped low), judged at fast | 100 | | | 68.0 | schematic | met |
 | trim_range (%) | 25 min | 26.09 | 26.15 | 25.93 | extracted | met |
 | trim_step (%, worst of 5 samples) | 2 | 1.857 | 1.870 | 1.801 | extracted | met |
 | trim_monotonic (%, least of 5 samples) | 0 min | 1.461 | 1.446 | 1.445 | extracted | met |
