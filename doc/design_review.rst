@@ -189,3 +189,12 @@ signoff/pending.
      - moderate
      - The datasheet requires the clock stopped low.
      - The sleep bench, which stops the clock low.
+   * - 29
+     - The middles of the DAC's 40 um nmos channels lie over 20 um from a substrate tie, against the
+       kit's latch-up rule LU.b, in 20 places.
+     - serious
+     - Each nmos stack of the DAC in a ring of substrate ties.
+     - No check in CI covers it: signoff's DRC runs the kit's deck, which flags only a diffusion with no
+       part within 20 um of a tie. A one-off KLayout script on make layout of this tree put the farthest
+       n+ diffusion within 9.25 um of a tie (DAC) and 4.0 um (integrator); signoff/dac.toml, SIGNOFF
+       PASS, drawn_dac_step 1.85% (extracted).

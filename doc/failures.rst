@@ -516,3 +516,14 @@ its own read the drift from 27 C and 1.2 V on the extracted DAC: -0.52% (supply)
 1.83%. It slowed the DAC's start-up at slow to 70.1 us, with a step of 4.8% when init falls, because
 the master's new cascode bias recovers slowly after the boost. The supply term at slow is mostly the
 core's cascode gain and needs a stronger cascode there.
+
+Substrate ties of the long nmos stacks
+--------------------------------------
+
+The DAC's layout broke the kit's latch-up rule LU.b, under which no part of n+ diffusion in the p-well
+may lie over 20 um from a substrate tie, in 20 places: the middles of the 40 um long channels in the
+pair and long nmos stacks lay over 20 um from both tap strips beside them. signoff's DRC passed the
+layout, since the kit's KLayout deck flags only a diffusion with no part within 20 um of a tie. Each
+nmos stack now closes its two tap strips into a ring 0.5 um off its units. A one-off KLayout script that
+grew the ties in 0.25 um steps put the farthest n+ diffusion of the DAC within 9.25 um of a tie, and
+that of the integrator within 4.0 um (make layout of the tree that added the ring).

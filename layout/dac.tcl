@@ -166,8 +166,9 @@ proc stack {name type units x y} {
     set right [expr {$center + $half + 0.5}]
     set tap [expr {$right + [llength $snets] * $::pin_pitch + 0.2}]
 
-    # units
-    set top $y
+    # units, in an nmos stack above the bottom strip of its ring of taps
+    set ring [expr {$type eq "nmos"}]
+    set top [expr {$ring ? $y + 1.1 : $y}]
     set i 0
     foreach unit $units {
         lassign $unit w l d g s
@@ -212,14 +213,23 @@ proc stack {name type units x y} {
         pin $net $gx [tcl::mathfunc::min {*}$reach(G$net)] up
     }
 
-    # tap strips on both sides, as no point of a long unit may lie 20 um from a tap
+    # tap strips on both sides, which a stack of nmos closes into a ring 0.5 um off its units: no part
+    # of n+ diffusion in the p-well may lie over 20 um from a tie (LU.b), and the middle of a 40 um
+    # channel lies over 20 um from both side strips
     set diff [expr {$type eq "pmos" ? "nsd" : "psd"}]
     set contact [expr {$type eq "pmos" ? "nsc" : "psc"}]
+    set end [expr {$ring ? $top + 0.85 : $top}]
     foreach strip [list $ltap $tap] {
-        rect $diff $strip $y [expr {$strip + 0.6}] $top
-        rect $contact [expr {$strip + 0.15}] [expr {$y + 0.15}] [expr {$strip + 0.45}] [expr {$top - 0.15}]
-        via1 [expr {$strip + 0.3}] [expr {$top - 0.4}] v
-        pin $bulk [expr {$strip + 0.3}] [expr {$top - 0.4}] up
+        rect $diff $strip $y [expr {$strip + 0.6}] $end
+        rect $contact [expr {$strip + 0.15}] [expr {$y + 0.15}] [expr {$strip + 0.45}] [expr {$end - 0.15}]
+        via1 [expr {$strip + 0.3}] [expr {$end - 0.4}] v
+        pin $bulk [expr {$strip + 0.3}] [expr {$end - 0.4}] up
+    }
+    if {$ring} {
+        foreach strip [list $y [expr {$end - 0.6}]] {
+            rect $diff $ltap $strip [expr {$tap + 0.6}] [expr {$strip + 0.6}]
+            rect $contact [expr {$ltap + 0.15}] [expr {$strip + 0.15}] [expr {$tap + 0.45}] [expr {$strip + 0.45}]
+        }
     }
     if {$type eq "pmos"} {
         rect nwell [expr {$ltap - 0.4}] [expr {$y - 0.4}] [expr {$tap + 1.0}] [expr {$top + 0.4}]

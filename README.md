@@ -119,8 +119,10 @@ The DAC's trimmed master mirror is an array of 5 columns by 27 rows of 1 um by 2
 dummy at each end of every column. Every element is placed in pairs about the array's centre, so all
 element centroids coincide, and bit 0 is the centre unit. The DAC pair (the sink and feed mirrors
 with their diode) is a common-centroid column of 0.5 um by 40 um units, dummy, ABCCBA ABCCBA, dummy,
-and the source mirror is drawn the same way. Magic writes neither EXTBlock nor nSD on the rhigh bars,
-so layout/rhigh_marks.py adds them.
+and the source mirror is drawn the same way. Each column of long nmos units sits in a ring of
+substrate ties, so that no part of its n+ diffusion lies over 20 um from a tie, as the kit's latch-up
+rule LU.b requires. Magic writes neither EXTBlock nor nSD on the rhigh bars, so layout/rhigh_marks.py
+adds them.
 
 ![dac layout](doc/dac_layout.png)
 
