@@ -99,6 +99,9 @@ b1d096a             where it landed                   6,648       the reference 
 4b0c2c5             8 cores, here                     5,880       logic on gated clocks
                     where it was judged               over 7,200  CI did not finish
 a821646             8 cores, here                     6,076       comparator networks, two-reading trims
+7ee96bd             8 cores, here                     5,697       DAC's nmos stacks in rings of ties; conv
+                                                                  at slow and fast, agree at fast and one
+                                                                  trim at fast stopped
 =================== ================================= =========== ===========================================
 
 The plan's budget is about 43,000 cycles at 0.25 s a cycle. The runs above hold about 47,000 at 0.6 to

@@ -83,19 +83,19 @@ means the integrator and the DAC as extracted from their layouts with the refere
 schematics with estimated wire loads; "model" means the real-number model with parameters from block runs
 at that corner. Every row holds after one trim at 27 C and 1.2 V.
 
-Figures are from the CI run of a821646.
+Figures are from the CI run of 7ee96bd.
 
 =============================================== ======= ============ ============ ============ ===============
 Figure                                          Limit   tt           slow         fast         Source
 =============================================== ======= ============ ============ ============ ===============
-lumped cell, worst count error (% FS)           3       0.106        1.587        stopped      extracted
-real count at phase 0, 30 nA, N = 2 (% FS)      3       0.005        1.568        stopped      extracted
-imaginary count at phase 90 (% FS)              3       0.043        0.738        stopped      extracted
-imaginary count at phase 0 (% FS)               2       0.000        0.000        stopped      extracted
-first conversion after wake (% FS)              3       0.043        1.568        stopped      extracted
-trimmed full scale against 40 nA (%)            3       0.03-0.38    2.03-3.46    1.10-2.99    extracted
+lumped cell, worst count error (% FS)           3       0.106        stopped      stopped      extracted
+real count at phase 0, 30 nA, N = 2 (% FS)      3       0.005        stopped      stopped      extracted
+imaginary count at phase 90 (% FS)              3       0.043        stopped      stopped      extracted
+imaginary count at phase 0 (% FS)               2       0.000        stopped      stopped      extracted
+first conversion after wake (% FS)              3       0.043        stopped      stopped      extracted
+trimmed full scale against 40 nA (%)            3       0.30-1.48    1.99-3.17    1.09-2.60    extracted
 trim reach, smaller side (%)                    25 min  26.09        26.15        25.93        extracted
-largest trim step (%)                           2       1.857        1.870        1.801        extracted
+largest trim step (%)                           2       1.865        1.890        1.809        extracted
 active power, analog blocks (uW)                10      6.91                                   extracted
 active power with the logic (uW)                10      9.67                                   extracted, flow
 power-down current, clock stopped low (nA)      100                               68.0         schematic
@@ -107,10 +107,12 @@ model against transistors, code 16 (% FS)       1       0            0          
 =============================================== ======= ============ ============ ============ ===============
 
 In that CI run the whole-circuit conversions at fast stopped with time step too small (the agree bench's
-at 222.07 us, conv's resistor deck 5.5 us after its wake), so the count rows have no figure there
-(signoff/pending), and the trimmed full scale has figures for four samples at tt, five at slow and two at
-fast. The trimmed full scale at slow and fast carries the DAC chain's drift over temperature
-and supply, and the model at slow shows it: it finds the full scale about 2.8% lower at 0 C and 1.08 V
+at 447.07 us, conv's resistor deck 5.5 us after its wake), and at slow conv's capacitor deck stopped in
+its second conversion at 234.57 us, so the count rows have figures at tt only (signoff/pending). The CI
+run of a821646, on a DAC without the rings of substrate ties around its nmos stacks, read them at slow
+within 1.587% FS. The trimmed full scale has figures for five samples at tt and slow and four at fast.
+The trimmed full scale at slow and fast carries the DAC chain's drift over temperature and supply, and
+the model at slow shows it: it finds the full scale about 2.8% lower at 0 C and 1.08 V
 than at the trim condition.
 
 The logic's power is the flow's estimate for the routed logic at the typical library (flow bench, at

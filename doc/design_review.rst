@@ -196,5 +196,5 @@ signoff/pending.
      - Each nmos stack of the DAC in a ring of substrate ties.
      - No check in CI covers it: signoff's DRC runs the kit's deck, which flags only a diffusion with no
        part within 20 um of a tie. A one-off KLayout script on make layout of this tree put the farthest
-       n+ diffusion within 9.25 um of a tie (DAC) and 4.0 um (integrator); signoff/dac.toml, SIGNOFF
-       PASS, drawn_dac_step 1.85% (extracted).
+       n+ diffusion within 9.25 um of a tie (DAC) and 4.0 um (integrator). signoff/dac.toml in the CI
+       run of 7ee96bd: SIGNOFF PASS, drawn_dac_step 1.85% (extracted).

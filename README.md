@@ -25,17 +25,17 @@ in signoff/pending, which CI prints.
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
 | function_tt, lumped cell (% FS) | 3 | 0.106 | | | extracted | met |
-| function, lumped cell (% FS) | 3 | 0.106 | 1.587 | stopped | extracted | pending at fast |
-| count_real_phase0 (% FS) | 3 | 0.005 | 1.568 | stopped | extracted | pending at fast |
-| count_imag_phase90 (% FS) | 3 | 0.043 | 0.738 | stopped | extracted | pending at fast |
-| imag_at_phase0 (% FS) | 2 | 0.000 | 0.000 | stopped | extracted | pending at fast |
-| wake (% FS) | 3 | 0.043 | 1.568 | stopped | extracted | pending at fast |
-| fullscale_trimmed (%, 5 samples) | 3 | 0.03 to 0.38 (4) | 2.03 to 3.46 | 1.10 and 2.99 (2) | extracted | pending |
+| function, lumped cell (% FS) | 3 | 0.106 | stopped | stopped | extracted | pending at slow and fast |
+| count_real_phase0 (% FS) | 3 | 0.005 | stopped | stopped | extracted | pending at slow and fast |
+| count_imag_phase90 (% FS) | 3 | 0.043 | stopped | stopped | extracted | pending at slow and fast |
+| imag_at_phase0 (% FS) | 2 | 0.000 | stopped | stopped | extracted | pending at slow and fast |
+| wake (% FS) | 3 | 0.043 | stopped | stopped | extracted | pending at slow and fast |
+| fullscale_trimmed (%, 5 samples) | 3 | 0.30 to 1.48 | 1.99 to 3.17 | 1.09 to 2.60 (4) | extracted | pending |
 | active_power (uW) | 10 | 6.91 | | | extracted | met |
 | sleep_current (nA, clock stopped low), judged at fast | 100 | | | 68.0 | schematic | met |
 | trim_range (%) | 25 min | 26.09 | 26.15 | 25.93 | extracted | met |
-| trim_step (%, worst of 5 samples) | 2 | 1.857 | 1.870 | 1.801 | extracted | met |
-| trim_monotonic (%, least of 5 samples) | 0 min | 1.461 | 1.446 | 1.445 | extracted | met |
+| trim_step (%, worst of 5 samples) | 2 | 1.865 | 1.890 | 1.809 | extracted | met |
+| trim_monotonic (%, least of 5 samples) | 0 min | 1.548 | 1.545 | 1.484 | extracted | met |
 | integrator_pm (deg) | 60 min | 78.3 | 74.5 | 78.2 | extracted | met |
 | virtual_ground_speed (pF MHz) | 40 min | 57.1 | 69.8 | 42.8 | extracted | met |
 | comparator_threshold (mV) | -1 to 1 | 0.015 | 0.017 | -0.033 | extracted | met |
@@ -52,22 +52,25 @@ in signoff/pending, which CI prints.
 | logic_power (uW, stretch) | 4 | 2.77 | | | flow | met |
 | active_power_with_logic_uw (goal, uW) | 10 | 9.67 | | | extracted, flow | met |
 | drawn_integrator_pm (deg), signoff/integrator.toml | 60 min | 78.3 | 74.5 | 78.2 | extracted | met |
-| drawn_dac_step (%, 5 samples at tt), signoff/dac.toml | 2 | 1.91 | | | extracted | met |
+| drawn_dac_step (%, 5 samples at tt), signoff/dac.toml | 2 | 1.85 | | | extracted | met |
 
-The figures are from the CI run of a821646 on an 8-core machine (ci_wall_s 6,076 s, exit 0):
+The figures are from the CI run of 7ee96bd on an 8-core machine (ci_wall_s 5,697 s, exit 0):
 signoff/dac.toml and signoff/integrator.toml ended in SIGNOFF PASS and signoff/riclock.toml in SIGNOFF
 OPEN, every failed row being on signoff/pending. The comparator takes both inputs through equal RC
 networks, so its threshold lies within 0.04 mV of vcm, and the OTA's output stage runs at 2.5 uA to keep
-the loop fast under that load. At fast the whole-circuit conversions still stopped with time step too
-small (a latch flip or the end of the DAC's start-up boost spanned by one time step), so those count
-rows have no figure there, and one trim at typical stopped the same way. The trimmed full scale at slow
+the loop fast under that load. At slow and fast the conversions of conv stopped with time step too
+small (at fast at the end of the DAC's start-up boost, spanned by one time step; at slow in the
+capacitor deck's second conversion, whose log records no cause), so those count rows have figures at
+typical only, and the agree bench at fast and one trim at fast stopped the same way. The CI run of
+a821646, on a DAC without the rings of substrate ties around its nmos stacks, ran conv at slow to the
+end (count rows 0.000 to 1.587% FS). The trimmed full scale at slow
 and fast carries the DAC chain's drift over temperature and supply, which is not yet removed in the
 design, and the model's sweep at slow reads high for the same reason. doc/failures.rst gives each
 failure with its cause and the attempts made, and doc/cost.rst the simulation cost and the CI run times.
 
 The trim bench prints each trim's N = 1 estimate of the unit current against its last N = 8 reading
-(estimate_err_pct). Over the 11 trims of that CI run that ran to the end the estimate read 0.29% high on
-average (-4.00 to +3.42%, 7 of 11 high), and 4 of the 11 took a third reading, which the trim takes only when the
+(estimate_err_pct). Over the 14 trims of that CI run that ran to the end the estimate read 0.47% high on
+average (-3.44 to +4.34%, 10 of 14 high), and 4 of the 14 took a third reading, which the trim takes only when the
 N = 8 reading moves the code by two or more (doc/trim.rst).
 
 ## Use
@@ -133,10 +136,10 @@ adds them.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| drawn_integrator_pm (deg) | 60 | 75.7 | 75.0 | 72.8 | met |
-| drawn_dac_step (%, worst of 5 samples, judged at tt) | 2 | 1.91 | | | met |
+| drawn_integrator_pm (deg) | 60 | 78.3 | 74.5 | 78.2 | met |
+| drawn_dac_step (%, worst of 5 samples, judged at tt) | 2 | 1.85 | | | met |
 
-These figures are from `signoff run` on each block's configuration in the CI runs of d8c6bfb and 4176c0f (the same figures), on Magic's
+These figures are from `signoff run` on each block's configuration in the CI run of 7ee96bd, on Magic's
 extraction (fingers not merged); both ended in SIGNOFF PASS. The DAC is larger than
 the plan's 0.03 mm2 for all analog blocks, because every net has its own track in every channel and
 every device its own guard ring.
