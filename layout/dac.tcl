@@ -166,9 +166,11 @@ proc stack {name type units x y} {
     set right [expr {$center + $half + 0.5}]
     set tap [expr {$right + [llength $snets] * $::pin_pitch + 0.2}]
 
-    # units, in an nmos stack above the bottom strip of its ring of taps
+    # units, in an nmos stack above the bottom strip of its ring of taps (strip 0.6 um, then 0.5 um)
     set ring [expr {$type eq "nmos"}]
-    set top [expr {$ring ? $y + 1.1 : $y}]
+    set strip_w 0.6
+    set ring_gap 0.5
+    set top [expr {$ring ? $y + $strip_w + $ring_gap : $y}]
     set i 0
     foreach unit $units {
         lassign $unit w l d g s
@@ -218,16 +220,17 @@ proc stack {name type units x y} {
     # channel lies over 20 um from both side strips
     set diff [expr {$type eq "pmos" ? "nsd" : "psd"}]
     set contact [expr {$type eq "pmos" ? "nsc" : "psc"}]
-    set end [expr {$ring ? $top + 0.85 : $top}]
+    # top already holds the 0.25 um that follows each unit
+    set end [expr {$ring ? $top - 0.25 + $ring_gap + $strip_w : $top}]
     foreach strip [list $ltap $tap] {
-        rect $diff $strip $y [expr {$strip + 0.6}] $end
+        rect $diff $strip $y [expr {$strip + $strip_w}] $end
         rect $contact [expr {$strip + 0.15}] [expr {$y + 0.15}] [expr {$strip + 0.45}] [expr {$end - 0.15}]
         via1 [expr {$strip + 0.3}] [expr {$end - 0.4}] v
         pin $bulk [expr {$strip + 0.3}] [expr {$end - 0.4}] up
     }
     if {$ring} {
-        foreach strip [list $y [expr {$end - 0.6}]] {
-            rect $diff $ltap $strip [expr {$tap + 0.6}] [expr {$strip + 0.6}]
+        foreach strip [list $y [expr {$end - $strip_w}]] {
+            rect $diff $ltap $strip [expr {$tap + $strip_w}] [expr {$strip + $strip_w}]
             rect $contact [expr {$ltap + 0.15}] [expr {$strip + 0.15}] [expr {$tap + 0.45}] [expr {$strip + 0.45}]
         }
     }
